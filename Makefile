@@ -1,0 +1,44 @@
+# nicbuf: the main job runs the whole channel at typical, and test runs the tests and the whole sign-off
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+SPICEINIT := build/spiceinit
+
+.PHONY: all main test pytest signoff sizing gmid dr8 crossings clean
+
+all: main
+
+main:
+	signoff sim signoff/nicbuf.toml main zt --corner tt
+
+test: pytest sizing signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+sizing:
+	$(PYTHON) -m nicbuf.sizing > /dev/null
+
+signoff:
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+$(SPICEINIT)/.spiceinit:
+	mkdir -p $(SPICEINIT)
+	printf 'set num_threads=1\n' > $@
+	for model in psp103 r3_cmc; do printf 'osdi %s\n' $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$$model.osdi >> $@; done
+
+# gm/ID tables and switch on-resistance, committed with their generator
+gmid: $(SPICEINIT)/.spiceinit
+	mkdir -p build/gmid
+	cp gmid/gmid.sp gmid/switch.sp build/gmid/
+	cd build/gmid && SPICE_USERINIT_DIR=$(CURDIR)/$(SPICEINIT) ngspice -b gmid.sp > gmid.log
+	cd build/gmid && SPICE_USERINIT_DIR=$(CURDIR)/$(SPICEINIT) ngspice -b switch.sp | grep '='
+	$(PYTHON) gmid/tables.py build/gmid gmid
+
+# im3 with both tones 10 dB lower: the product must fall by 30 dB (recorded in doc/runs, outside CI)
+dr8:
+	mkdir -p doc/runs
+	signoff sim signoff/nicbuf.toml im3 --corner tt | tee doc/runs/im3_tt_50ua.txt
+	signoff sim signoff/nicbuf.toml im3 --corner tt --at tone=15.81e-6 | tee doc/runs/im3_tt_15ua.txt
+
+clean:
+	rm -rf build

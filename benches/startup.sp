@@ -1,0 +1,17 @@
+* nicbuf start-up from enable, supply up and every node at 0 V, high range
+.include cells.inc
+.include channel.inc
+
+.param enable_before=0
+.param enable_at=1u
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
+tran 10n 150u 0 50n uic
+let outp = v(outp)
+let outn = v(outn)
+wrdata startup.dat outp outn
+.endc
+.end

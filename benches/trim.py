@@ -1,0 +1,83 @@
+"""Trim bench: set the code per range at 1.2 V and 27 C from the corner at mid-code, then hold it at the run's supply and temperature.
+
+signoff runs this once for each corner and condition, with SIGNOFF_HEADER (models, .temp, .param vdd)
+and SIGNOFF_NETLIST (the cells) in the environment, in the folder SIGNOFF_DIR.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from nicbuf import measure, trim  # noqa: E402
+
+TRIM_VDD, TRIM_TEMP = 1.2, 27
+
+
+def at_trim_point(header):
+    """The header with the trim step's supply and temperature in place of the run's."""
+    if not re.search(r"(?m)^\.temp\s", header) or not re.search(r"(?m)^\.param vdd=", header):
+        raise SystemExit("error: the header has no .temp or .param vdd line to replace")
+    header = re.sub(r"(?m)^\.temp\s.*$", f".temp {TRIM_TEMP}", header)
+    return re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={TRIM_VDD}", header)
+
+
+def deck(header, netlist, steps):
+    """One deck that sweeps the channel once for each (name, high, code)."""
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for name, high, code in steps:
+        control += [f"alterparam high={high}", f"alterparam code={code}", "reset", "save v(outp) v(outn)",
+                    "ac dec 100 1meg 60meg", "let zt = v(outp) - v(outn)", f"wrdata {name}.dat zt"]
+    return "\n".join([
+        "* nicbuf corner trim", header, netlist,
+        f".include {ROOT / 'benches' / 'channel.inc'}",
+        "iin inn inp dc 0 ac 1",
+        ".control", *control, ".endc", ".end", ""])
+
+
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?mi)^\s*error|timestep too small", done.stdout + done.stderr):
+        raise SystemExit(f"error: ngspice failed in {name}; see {folder / (name + '.log')}")
+
+
+def corner(folder, name):
+    data = measure.read_wrdata(folder / f"{name}.dat")
+    return measure.corner_above(data["frequency"].real, 20 * np.log10(np.abs(data["zt"])), 1e6)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = f".include {os.environ['SIGNOFF_NETLIST']}"
+
+    simulate(folder, "trim_step", deck(at_trim_point(header), netlist, [("mid_high", 1, trim.MID_CODE), ("mid_low", 0, trim.MID_CODE)]))
+    found = trim.codes({"high": corner(folder, "mid_high"), "low": corner(folder, "mid_low")})
+    for result in found.values():
+        print(f"code_{result.range} = {result.code}")
+        if result.clamped:
+            print(f"note: {result}")
+
+    held = [("held_high", 1, found["high"].code), ("held_low", 0, found["low"].code),
+            ("here_mid_high", 1, trim.MID_CODE), ("here_mid_low", 0, trim.MID_CODE)]
+    simulate(folder, "held", deck(header, netlist, held))
+    print(f"f3db_high_mhz = {corner(folder, 'held_high') / 1e6:.5f}")
+    print(f"f3db_low_mhz = {corner(folder, 'held_low') / 1e6:.5f}")
+    print(f"f3db_mid_high_mhz = {corner(folder, 'here_mid_high') / 1e6:.5f}")
+    print(f"f3db_mid_low_mhz = {corner(folder, 'here_mid_low') / 1e6:.5f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, trim.TrimError) as error:
+        sys.exit(f"error: {error}")

@@ -1,0 +1,23 @@
+.subckt nicbuf inp inn outp outn vdd vss ibias en range trim3 trim2 trim1 trim0
+
+* logic and bias
+xctrl en range trim3 trim2 trim1 trim0 bias_en bias_enb lo lob tb3 tb2 tb1 tb0 ltb3 ltb2 ltb1 ltb0 vdd vss nicbuf_ctrl
+xbias ibias bias_en bias_enb ib_cb ib_ota1 ib_ota2 ib_dcoc vcm1 vcm2 vdd vss nicbuf_bias
+
+* current buffer into the biquad's virtual grounds
+xcb inp inn vg1p vg1n ib_cb vdd vss nicbuf_cb
+
+* tow-thomas biquad
+xota1 vg1p vg1n v1p v1n cm1 cm1 ib_ota1 vcm1 vdd vss nicbuf_ota1
+xc1p vg1p v1n tb0 tb1 tb2 tb3 lob ltb0 ltb1 ltb2 ltb3 vss nicbuf_cbank
+xc1n vg1n v1p tb0 tb1 tb2 tb3 lob ltb0 ltb1 ltb2 ltb3 vss nicbuf_cbank
+xota2 vg2p vg2n outp outn cm2 cm2 lo lob ib_ota2 vcm2 vdd vss nicbuf_ota2
+xc2p vg2p outn tb0 tb1 tb2 tb3 lob ltb0 ltb1 ltb2 ltb3 vss nicbuf_cbank
+xc2n vg2n outp tb0 tb1 tb2 tb3 lob ltb0 ltb1 ltb2 ltb3 vss nicbuf_cbank
+xrnet vg1p vg1n v1p v1n vg2p vg2n outp outn lob vdd vss nicbuf_rnet
+
+* offset loop
+xdcoc outp outn vg1p vg1n lo lob cmdc cmdc ib_dcoc vcm2 vdd vss nicbuf_dcoc
+
+.include wires/nicbuf.sp
+.ends nicbuf

@@ -1,0 +1,305 @@
+"""Measurements on ngspice results: AC corners, transient tone amplitudes and two-tone IM3.
+
+Each command reads the files that a bench wrote with wrdata and prints 'name = number' lines.
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_wrdata(path):
+    """{name: array} from a wrdata file written with wr_vecnames and wr_singlescale; a complex vector fills two columns."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path} holds no data")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not match the {len(names)} named columns")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    columns, index = {}, 0
+    while index < len(names):
+        name = names[index]
+        if index + 1 < len(names) and names[index + 1] == name:
+            columns[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            columns[name] = data[:, index]
+            index += 1
+    return columns
+
+
+def _checked(frequency, magnitude_db):
+    frequency, magnitude_db = np.asarray(frequency, float), np.asarray(magnitude_db, float)
+    if frequency.shape != magnitude_db.shape or frequency.size < 2:
+        raise MeasureError("frequency and magnitude need the same length, two points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(magnitude_db))):
+        raise MeasureError("a frequency or magnitude is not finite")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must be positive and rising")
+    return frequency, magnitude_db
+
+
+def value_at(frequency, magnitude_db, at):
+    """The magnitude at one frequency, interpolated on a log frequency axis."""
+    frequency, magnitude_db = _checked(frequency, magnitude_db)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the sweep, {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return float(np.interp(math.log10(at), np.log10(frequency), magnitude_db))
+
+
+def _crossing(frequency, magnitude_db, level, indices):
+    for first, second in indices:
+        low, high = magnitude_db[first] - level, magnitude_db[second] - level
+        if low == 0:
+            return float(frequency[first])
+        if low * high < 0:
+            share = low / (low - high)
+            logs = np.log10(frequency[[first, second]])
+            return float(10 ** (logs[0] + share * (logs[1] - logs[0])))
+    return None
+
+
+def corner_above(frequency, magnitude_db, reference=1e6, drop=3.0):
+    """The first frequency above the reference at which the magnitude has fallen by drop dB."""
+    frequency, magnitude_db = _checked(frequency, magnitude_db)
+    level = value_at(frequency, magnitude_db, reference) - drop
+    start = int(np.searchsorted(frequency, reference))
+    found = _crossing(frequency, magnitude_db, level, ((i, i + 1) for i in range(max(start - 1, 0), len(frequency) - 1)))
+    if found is None or found < reference:
+        raise MeasureError(f"the magnitude never falls {drop} dB below its value at {reference:g} Hz within the sweep")
+    return found
+
+
+def corner_below(frequency, magnitude_db, reference=1e6, drop=3.0):
+    """The first frequency below the reference, going down, at which the magnitude has fallen by drop dB."""
+    frequency, magnitude_db = _checked(frequency, magnitude_db)
+    level = value_at(frequency, magnitude_db, reference) - drop
+    start = int(np.searchsorted(frequency, reference))
+    found = _crossing(frequency, magnitude_db, level, ((i - 1, i) for i in range(min(start, len(frequency) - 1), 0, -1)))
+    if found is None or found > reference:
+        raise MeasureError(f"the magnitude never falls {drop} dB below its value at {reference:g} Hz down to {frequency[0]:g} Hz")
+    return found
+
+
+def uniform(time, value, start, stop, points):
+    """The waveform resampled at points equal steps from start, stop excluded, as a coherent FFT wants."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise, and match the values in length")
+    if not np.all(np.isfinite(value)):
+        raise MeasureError("the waveform holds a value that is not finite")
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the run, {time[0]:g} to {time[-1]:g} s")
+    grid = start + (stop - start) * np.arange(points) / points
+    return np.interp(grid, time, value)
+
+
+def tone_amplitude(time, value, frequency, periods, settle=0.0):
+    """Peak amplitude of one tone over whole periods after settle, by a least-squares fit with an offset."""
+    if frequency <= 0 or periods < 1:
+        raise MeasureError("a tone needs a positive frequency and one period or more")
+    stop = settle + periods / frequency
+    samples = uniform(time, value, settle, stop, max(64, 64 * int(periods)))
+    phase = 2 * np.pi * frequency * (settle + (stop - settle) * np.arange(samples.size) / samples.size)
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase)])
+    (sine, cosine, _), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return float(math.hypot(sine, cosine))
+
+
+def spectrum(time, value, start, resolution, points):
+    """{frequency: peak amplitude} of the window of 1/resolution seconds from start, with no window function."""
+    if resolution <= 0 or points < 8:
+        raise MeasureError("a spectrum needs a positive resolution and eight points or more")
+    samples = uniform(time, value, start, start + 1 / resolution, points)
+    amplitudes = np.abs(np.fft.rfft(samples)) / points * 2
+    amplitudes[0] /= 2
+    return np.arange(amplitudes.size) * resolution, amplitudes
+
+
+def amplitude_at(frequencies, amplitudes, frequency):
+    index = int(round(frequency / frequencies[1]))
+    if index >= len(amplitudes) or abs(frequencies[index] - frequency) > 1e-6 * frequency:
+        raise MeasureError(f"{frequency:g} Hz is not a bin of the spectrum")
+    return float(amplitudes[index])
+
+
+def im3_below_tone(product_volts, transimpedance_ohms, tone_amps):
+    """Input-referred IM3: how far, in dB, the product referred to the input lies below one input tone."""
+    for name, number in (("product", product_volts), ("transimpedance", transimpedance_ohms), ("tone", tone_amps)):
+        if not (math.isfinite(number) and number > 0):
+            raise MeasureError(f"the {name} must be a positive finite number, not {number}")
+    return 20 * math.log10(tone_amps * transimpedance_ohms / product_volts)
+
+
+def settle_time(time, values, targets, bands, start=0.0):
+    """The last moment after start at which any waveform lies outside target +- band; start if none ever does."""
+    time = np.asarray(time, float)
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise, two points or more")
+    if not (len(values) == len(targets) == len(bands)) or not values:
+        raise MeasureError("each waveform needs its target and band")
+    outside = np.zeros(time.size, bool)
+    for value, target, band in zip(values, targets, bands):
+        value = np.asarray(value, float)
+        if value.shape != time.shape or not np.all(np.isfinite(value)) or not band > 0:
+            raise MeasureError("a waveform does not match the time, is not finite, or has no positive band")
+        outside |= np.abs(value - target) > band
+    outside &= time >= start
+    if outside[-1]:
+        raise MeasureError(f"the waveforms are still outside their bands at the end of the run, {time[-1]:g} s")
+    if not outside.any():
+        return start
+    return float(time[np.nonzero(outside)[0][-1] + 1])
+
+
+def worst(values, sense):
+    """The worst of several figures: the lowest for sense 'min', the highest for 'max'."""
+    values = list(values)
+    if not values or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise MeasureError("worst needs finite numbers")
+    if sense not in ("min", "max"):
+        raise MeasureError(f"sense is 'min' or 'max', not {sense!r}")
+    return min(values) if sense == "min" else max(values)
+
+
+def band_worst(frequency, values, low, high, sense):
+    """The worst value between two frequencies, both included."""
+    frequency, values = np.asarray(frequency, float), np.asarray(values, float)
+    if frequency.shape != values.shape:
+        raise MeasureError("frequency and values need the same length")
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if not inside.any() or frequency.min() > low * (1 + 1e-9) or frequency.max() < high * (1 - 1e-9):
+        raise MeasureError(f"the sweep does not span {low:g} to {high:g} Hz")
+    return worst(values[inside], sense)
+
+
+def buffer_impedance(frequency, node_volts, source_ohms=1e3, source_farads=0.3e-12):
+    """Impedance into the buffer, from v(inp, inn) per ampere of the Norton source, less the source's own branch."""
+    source = 1 / (1 / source_ohms + 2j * np.pi * np.asarray(frequency) * source_farads)
+    return 1 / (1 / np.asarray(node_volts) - 1 / source)
+
+
+# commands
+
+NOMINAL_DB = {"high": 20 * math.log10(2000), "low": 20 * math.log10(2000 / 10 ** (13 / 20))}
+
+
+def _db(vector):
+    return 20 * np.log10(np.abs(vector))
+
+
+def command_zt(folder):
+    """zt at 1 MHz, the high-pass corner and the buffer's share of the loss, from zt_high.dat and zt_low.dat."""
+    for name in ("high", "low"):
+        data = read_wrdata(Path(folder) / f"zt_{name}.dat")
+        frequency, zt = data["frequency"].real, data["zt"]
+        level = value_at(frequency, _db(zt), 1e6)
+        print(f"zt_{name}_db = {level:.4f}")
+        print(f"fhp_{name}_khz = {corner_below(frequency, _db(zt), 1e6) / 1e3:.4f}")
+        entering = data["zin"] / buffer_impedance(frequency, data["zin"])
+        buffer_loss = -value_at(frequency, _db(entering), 1e6)
+        print(f"buffer_loss_{name}_db = {buffer_loss:.4f}")
+        print(f"other_loss_{name}_db = {NOMINAL_DB[name] - level - buffer_loss:.4f}")
+
+
+def command_zin(path):
+    data = read_wrdata(path)
+    frequency = data["frequency"].real
+    impedance = np.abs(buffer_impedance(frequency, data["zin"]))
+    print(f"zin_max_ohm = {band_worst(frequency, impedance, 1e6, 150e6, 'max'):.4f}")
+    print(f"zin_1mhz_ohm = {float(np.interp(6, np.log10(frequency), impedance)):.4f}")
+
+
+def command_startup(path, supply, enable_at):
+    data = read_wrdata(path)
+    time = data["time"].real
+    common, difference = (data["outp"].real + data["outn"].real) / 2, data["outp"].real - data["outn"].real
+    settled = settle_time(time, [common, difference], [supply / 2, 0.0], [30e-3, 20e-3], enable_at)
+    print(f"settle_us = {(settled - enable_at) * 1e6:.3f}")
+
+
+def command_corner(path):
+    data = read_wrdata(path)
+    frequency, zt = data["frequency"].real, data["zt"]
+    print(f"f3db_mhz = {corner_above(frequency, _db(zt), 1e6) / 1e6:.5f}")
+
+
+def command_tone(path, frequency, current, periods, settle, name):
+    data = read_wrdata(path)
+    amplitude = tone_amplitude(data["time"].real, data["vout"].real, frequency, periods, settle)
+    print(f"{name} = {20 * math.log10(amplitude / current):.4f}")
+
+
+def command_im3(folder, ranges, tone):
+    f1, f2, resolution = 61.5e6, 120e6, 0.5e6
+    for name in ranges:
+        ac = read_wrdata(Path(folder) / f"im3_{name}_ac.dat")
+        transimpedance = float(np.abs(ac["zt"][0]))
+        data = read_wrdata(Path(folder) / f"im3_{name}.dat")
+        time = data["time"].real
+        start = time[-1] - 1 / resolution
+        frequencies, amplitudes = spectrum(time, data["vout"].real, start, resolution, 2 ** 14)
+        product = amplitude_at(frequencies, amplitudes, 2 * f1 - f2)
+        print(f"im3_{name}_db = {im3_below_tone(product, transimpedance, tone):.3f}")
+        print(f"im3_{name}_product_uv = {product * 1e6:.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m nicbuf.measure")
+    sub = parser.add_subparsers(dest="what", required=True)
+    sub.add_parser("zt").add_argument("folder")
+    sub.add_parser("zin").add_argument("path")
+    sub.add_parser("corner").add_argument("path")
+    startup = sub.add_parser("startup")
+    startup.add_argument("path")
+    startup.add_argument("--supply", type=float, required=True)
+    startup.add_argument("--enable-at", type=float, required=True)
+    tone = sub.add_parser("tone")
+    tone.add_argument("path")
+    tone.add_argument("--frequency", type=float, required=True)
+    tone.add_argument("--current", type=float, required=True)
+    tone.add_argument("--periods", type=int, default=4)
+    tone.add_argument("--settle", type=float, default=0.0)
+    tone.add_argument("--name", default="zt_db")
+    im3 = sub.add_parser("im3")
+    im3.add_argument("folder")
+    im3.add_argument("--ranges", nargs="+", default=["high", "low"])
+    im3.add_argument("--tone", type=float, default=50e-6, help="peak current of each tone, A")
+    args = parser.parse_args(argv)
+    try:
+        if args.what == "zt":
+            command_zt(args.folder)
+        elif args.what == "zin":
+            command_zin(args.path)
+        elif args.what == "startup":
+            command_startup(args.path, args.supply, args.enable_at)
+        elif args.what == "corner":
+            command_corner(args.path)
+        elif args.what == "tone":
+            command_tone(args.path, args.frequency, args.current, args.periods, args.settle, args.name)
+        else:
+            command_im3(args.folder, args.ranges, args.tone)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

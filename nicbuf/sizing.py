@@ -1,0 +1,444 @@
+"""Size every block of nicbuf from the gm/ID tables and print each device with its reason.
+
+Run as 'python3 -m nicbuf.sizing'. The netlists in circuits/ carry these sizes, rounded to the kit's grid.
+"""
+
+import dataclasses
+import math
+
+from nicbuf.gmid import at_gm_id
+
+GRID = 10e-9
+END_DIFFUSION = 0.34e-6
+SHARED_DIFFUSION = 0.38e-6
+
+
+@dataclasses.dataclass
+class Device:
+    name: str
+    kind: str
+    width: float
+    length: float
+    fingers: int
+    reason: str
+
+    def junctions(self):
+        """Drain and source areas and perimeters for fingers that share their inner diffusions."""
+        finger = self.width / self.fingers
+        inner = (self.fingers - 1) / 2
+        if self.fingers % 2:
+            area = finger * (END_DIFFUSION + inner * SHARED_DIFFUSION)
+            perimeter = 2 * (finger * (inner + 1) + END_DIFFUSION + inner * SHARED_DIFFUSION)
+            return area, area, perimeter, perimeter
+        source = finger * (2 * END_DIFFUSION + (self.fingers - 2) / 2 * SHARED_DIFFUSION)
+        drain = finger * SHARED_DIFFUSION / 2 * self.fingers
+        source_perimeter = 2 * (finger * (2 + (self.fingers - 2) / 2) + 2 * END_DIFFUSION + (self.fingers - 2) / 2 * SHARED_DIFFUSION)
+        drain_perimeter = (finger + SHARED_DIFFUSION) * self.fingers
+        return drain, source, drain_perimeter, source_perimeter
+
+    def parameters(self):
+        drain, source, drain_perimeter, source_perimeter = self.junctions()
+        return (f"w={self.width * 1e6:.3f}u l={self.length * 1e6:.3f}u ng={self.fingers} "
+                f"ad={drain * 1e12:.4g}p as={source * 1e12:.4g}p pd={drain_perimeter * 1e6:.4g}u ps={source_perimeter * 1e6:.4g}u")
+
+    def __str__(self):
+        return f"{self.name:<10} {self.kind:<13} {self.parameters():<80} {self.reason}"
+
+
+def snap(value, step=GRID):
+    return max(step, round(value / step) * step)
+
+
+def fingers_for(width, most=5e-6):
+    """Fingers of at most this width each, so that every finger is a multiple of the grid."""
+    count = max(1, math.ceil(width / most - 1e-9))
+    return count, snap(width / count) * count
+
+
+def mos(name, kind, current, gm_id, length, reason, most_finger=5e-6):
+    """A device that carries this current at this gm/ID."""
+    point = at_gm_id(kind, length, gm_id)
+    count, width = fingers_for(point.width_for(current), most_finger)
+    text = f"{reason} (gm/ID {gm_id:g}, {current * 1e6:.0f} uA, gm {gm_id * current * 1e3:.2f} mS, vdsat {point.vdsat * 1e3:.0f} mV)"
+    return Device(name, kind, width, length, count, text)
+
+
+def fixed(name, kind, width, length, fingers, reason):
+    return Device(name, kind, width, length, fingers, reason)
+
+
+@dataclasses.dataclass
+class Resistor:
+    name: str
+    width: float
+    length: float
+    reason: str
+
+    def parameters(self):
+        return f"w={self.width * 1e6:.2f}u l={self.length * 1e6:.2f}u b=0"
+
+    def __str__(self):
+        return f"{self.name:<10} {'rppd':<13} {self.parameters():<80} {self.reason}"
+
+
+@dataclasses.dataclass
+class Capacitor:
+    name: str
+    side: float
+    reason: str
+
+    def parameters(self):
+        return f"w={self.side * 1e6:.2f}u l={self.side * 1e6:.2f}u"
+
+    def __str__(self):
+        return f"{self.name:<10} {'cap_cmim':<13} {self.parameters():<80} {self.reason}"
+
+
+RPPD_SHEET = 259.2
+RPPD_WIDTH_GROWTH = 6e-9
+RPPD_HEADS = 70e-6
+CMIM_AREA = 1.5e-3
+CMIM_EDGE = 40e-12
+
+
+def rppd_value(width, length):
+    """rppd at the typical corner: sheet resistance over the grown width, and two contact heads."""
+    return RPPD_SHEET * length / (width + RPPD_WIDTH_GROWTH) + RPPD_HEADS / width
+
+
+def rppd(name, ohms, width, reason):
+    length = snap((ohms - RPPD_HEADS / width) * (width + RPPD_WIDTH_GROWTH) / RPPD_SHEET)
+    return Resistor(name, width, length, f"{reason} ({rppd_value(width, length):.1f} Ohm)")
+
+
+def cmim_value(side):
+    return CMIM_AREA * side * side + CMIM_EDGE * 4 * side
+
+
+def cmim(name, farads, reason):
+    side = snap((-4 * CMIM_EDGE + math.sqrt(16 * CMIM_EDGE ** 2 + 4 * CMIM_AREA * farads)) / (2 * CMIM_AREA))
+    return Capacitor(name, side, f"{reason} ({cmim_value(side) * 1e12:.4g} pF)")
+
+
+BLOCKS = {}
+
+
+def block(function):
+    BLOCKS[function.__name__.removeprefix("size_")] = function
+    return function
+
+
+K = 10 ** (13 / 20)
+F0 = 13e6
+R3 = 1000.0
+R2 = 1000.0
+R4 = 2000.0
+RCM = 2000.0
+TRIM_STEP = 0.037
+TRIM_CODE_TYPICAL = 6
+C_TRIMMED = 1 / (2 * math.pi * F0 * math.sqrt(R3 * R4))
+C_FIXED = C_TRIMMED / (1 + TRIM_STEP * TRIM_CODE_TYPICAL)
+C_UNIT = TRIM_STEP * C_FIXED
+# off switches put their drain junctions in series with the idle units; seen at code 6 with ideal amplifiers
+C_OFF_HIGH = 1.18e-12
+C_OFF_LOW = 0.49e-12
+
+# ohm um of a 0.13 um pmos switch from gmid/switch.sp, at the vg end (2vdd/3) and at the vdd end
+SWITCH_VG_SLOW = 75.85 * 100
+SWITCH_VDD_SLOW = 25.86 * 100
+SWITCH_VG_TYPICAL = 39.01 * 100
+SWITCH_VDD_TYPICAL = 20.16 * 100
+SWITCH_FINGER = 5e-6
+
+
+def switch(name, ohms, at_vdd, reason):
+    """Sized 5 % below its limit, since in the channel the vg nodes sit a little under 2vdd/3 when slow."""
+    width = (SWITCH_VDD_SLOW if at_vdd else SWITCH_VG_SLOW) / (0.95 * ohms) * 1e-6
+    count = math.ceil(width / SWITCH_FINGER)
+    return fixed(name, "sg13_lv_pmos", count * SWITCH_FINGER, 0.13e-6, count,
+                 f"{reason} (at most {ohms:.2f} Ohm at ss, -20 C, 1.08 V)")
+
+
+@block
+def size_rnet():
+    parts = []
+    for name, ohms, at_vdd in (("r3", R3, False), ("r2", R2, False), ("r4", R4, False), ("rcm", RCM, True)):
+        unit = ohms / (K - 1)
+        parts.append(rppd(name, ohms, 2e-6, f"{name} of the high range"))
+        parts.append(switch(f"s{name}", 0.02 * unit, at_vdd, f"2 % of the {unit:.1f} Ohm unit that divides {name} by k"))
+        on = 0.95 * 0.02 * unit * (SWITCH_VDD_TYPICAL / SWITCH_VDD_SLOW if at_vdd else SWITCH_VG_TYPICAL / SWITCH_VG_SLOW)
+        parts.append(rppd(f"u{name}", unit - on, 4e-6, f"unit r/(k-1) less the switch's typical {on:.1f} Ohm"))
+    return parts
+
+
+@block
+def size_cbank():
+    parts = [cmim("cfix", C_FIXED - C_OFF_HIGH, f"13 MHz at code {TRIM_CODE_TYPICAL}, where the typical corner trims, less the off switches")]
+    for bit in range(4):
+        parts.append(cmim(f"ct{bit}", C_UNIT * 2 ** bit, f"trim bit {bit}, {TRIM_STEP:.1%} of cfix a step"))
+    range_unit = ((K - 1) * C_FIXED + C_OFF_HIGH - C_OFF_LOW) / 4
+    parts.append(cmim("cl", range_unit, "a quarter of (k-1) cfix, four in parallel, with the off switches' share"))
+    for bit in range(4):
+        parts.append(cmim(f"clt{bit}", (K - 1) * C_UNIT * 2 ** bit, f"low-range trim bit {bit}, (k-1) times its unit"))
+    big = 3.0
+    tau = big * (K - 1) * C_FIXED
+    parts.append(switch("sl", big, False, "low-range unit, 3 Ohm"))
+    for bit in range(4):
+        parts.append(switch(f"st{bit}", tau / (C_UNIT * 2 ** bit), False, "trim bit, same time constant as the low-range switch"))
+        parts.append(switch(f"slt{bit}", tau / ((K - 1) * C_UNIT * 2 ** bit), False, "low-range trim bit, same time constant"))
+    return parts
+
+
+@block
+def size_dcoc():
+    nmos, pmos = "sg13_lv_nmos", "sg13_lv_pmos"
+    um = 1e-6
+
+    # mirror units of 2 uA, repeated as fingers so that every ratio is a finger count
+    nunit = mos("nunit", nmos, 2e-6, 15, 2 * um, "")
+    punit = mos("punit", pmos, 2e-6, 8, 2 * um, "")
+
+    def nmirror(name, units, reason):
+        return fixed(name, nmos, nunit.width * units, nunit.length, units, f"{reason} ({units} x 2 uA nmos units, gm/ID 15, vdsat 142 mV)")
+
+    def pmirror(name, units, reason):
+        return fixed(name, pmos, punit.width * units, punit.length, units, f"{reason} ({units} x 2 uA pmos units, gm/ID 8, vsg 0.57 V)")
+
+    fold = "20 um by 8 um for 0.3 mV of threshold mismatch, gm/ID 12 keeps 0.1 V above vdsat at 1.08 V"
+    sink = "8 um long for matching, gm/ID 11, replica of the cmfb output diode"
+    pair = "20 um by 4 um for 0.4 mV of threshold mismatch, deep weak inversion (gm/ID 27 at 1 uA)"
+    cascode_p = mos("mcpp", pmos, 1e-6, 24, 1 * um, "folded cascode, low vsg leaves the fold sources headroom")
+    cascode_n = mos("mcnp", nmos, 1e-6, 24, 1 * um, "output cascode, low vgs leaves the sinks headroom")
+    dda = "cmfb pair, weak inversion so that its tail keeps 0.2 V at vdd/2 slow and cold"
+    top = "balanced with its tail, gm/ID 8 keeps 0.14 V above vdsat at vdd/3"
+    tail = "30 uA sets the correction range, gm/ID 15 fits under the pair at vdd/2"
+    return [
+        pmirror("mpib", 10, "diode on ib, 20 uA"),
+        pmirror("mpnb", 2, "feeds the nmos master"),
+        nmirror("mnnb", 2, "nmos master"),
+        pmirror("mpcb", 1, "feeds the ncasc diode"),
+        mos("mncb", nmos, 2e-6, 6, 4 * um, "ncasc diode, sinks 0.1 V above vdsat at every corner"),
+        nmirror("mnvb", 1, "pulls the pcasc diode"),
+        mos("mpvb", pmos, 2e-6, 5.5, 4 * um, "pcasc diode, fold sources 0.1 V above vdsat at every corner"),
+        nmirror("mnfd", 1, "feeds the fold master"),
+        dataclasses.replace(cascode_n, name="mnfdc", reason="holds mnfd at the vds of mnnb for an exact 2 uA"),
+        fixed("mpfd", pmos, 20 * um, 8 * um, 4, "fold master, " + fold),
+        nmirror("mtail", 1, "integrator tail"),
+        fixed("minp", nmos, 20 * um, 4 * um, 4, pair),
+        fixed("minn", nmos, 20 * um, 4 * um, 4, pair),
+        fixed("mfoldp", pmos, 20 * um, 8 * um, 4, fold),
+        fixed("mfoldn", pmos, 20 * um, 8 * um, 4, fold),
+        cascode_p,
+        dataclasses.replace(cascode_p, name="mcpn"),
+        cascode_n,
+        dataclasses.replace(cascode_n, name="mcnn"),
+        fixed("msinkp", nmos, 2.2 * um, 8 * um, 1, sink),
+        fixed("msinkn", nmos, 2.2 * um, 8 * um, 1, sink),
+        nmirror("mctp", 1, "cmfb tail"),
+        nmirror("mctn", 1, "cmfb tail"),
+        mos("mcsp", nmos, 1e-6, 20, 2 * um, dda),
+        mos("mcrp", nmos, 1e-6, 20, 2 * um, dda),
+        mos("mcsn", nmos, 1e-6, 20, 2 * um, dda),
+        mos("mcrn", nmos, 1e-6, 20, 2 * um, dda),
+        pmirror("mpcs", 1, "cmfb load diode"),
+        pmirror("mpcr", 1, "cmfb load diode, matches mpcs"),
+        pmirror("mpcm", 1, "copies the sensed current into cmo"),
+        fixed("mncm1", nmos, 2.2 * um, 8 * um, 1, "cmo diode, two sink replicas for 2 uA"),
+        fixed("mncm2", nmos, 2.2 * um, 8 * um, 1, "cmo diode, two sink replicas for 2 uA"),
+        pmirror("mtopp", 15, top),
+        pmirror("mtopn", 15, top),
+        mos("mgp", nmos, 30e-6, 20, 2 * um, "gm 0.6 mS against 11.6 kOhm of degeneration, low vgs for headroom"),
+        mos("mgn", nmos, 30e-6, 20, 2 * um, "gm 0.6 mS against 11.6 kOhm of degeneration, low vgs for headroom"),
+        nmirror("mgtp", 15, tail),
+        nmirror("mgtn", 15, tail),
+        fixed("mlow", nmos, 8 * um, 0.13 * um, 2, "low-range switch, 150 Ohm with its gate at vdd"),
+        rppd("rsense", 50e3, 1 * um, "divider unit, one to sp and three to vdd give 0.75 of v(sp, sn) at 0.625 vdd"),
+        rppd("rdeg", 23.26e3, 1 * um, "source to source, 76 uS a side against 2 kOhm of channel for 8 kHz"),
+        rppd("rlow", 1.07e3, 2 * um, "two with mlow in parallel with rdeg, k times the gm in the low range"),
+        cmim("cdiff", 3.6e-12, "four from intp to intn, 33 pF of integration with cside and the gm gates"),
+        cmim("cside", 3.75e-12, "intp and intn to vss, sets the cmfb crossover near 340 kHz"),
+    ]
+
+
+@block
+def size_cb():
+    nmos, pmos = "sg13_lv_nmos", "sg13_lv_pmos"
+    um = 1e-6
+
+    # mirror units of 20 uA, repeated as fingers so that every ratio is a finger count
+    pdiode = mos("mdiode", pmos, 20e-6, 6, 2 * um, "diode on ib, 2 um long for low flicker")
+    ndiode = mos("mndiode", nmos, 20e-6, 8, 4 * um, "nmos master, 4 um long for low flicker and output resistance", most_finger=4.1e-6)
+
+    def pcopy(name, units, reason):
+        return fixed(name, pmos, pdiode.width * units, pdiode.length, round(pdiode.fingers * units),
+                     f"{reason} ({units:g} x mdiode, gm/ID 6, vdsat 275 mV)")
+
+    def ncopy(name, units, reason):
+        return fixed(name, nmos, ndiode.width * units, ndiode.length, round(ndiode.fingers * units),
+                     f"{reason} ({units:g} x mndiode, gm/ID 8, vdsat 225 mV)")
+
+    shift = "level-shift source, 0.4 uA at a low gm so that its noise on the shift capacitor stays small"
+    return [
+        pdiode,
+        pcopy("mfeed", 1, "feeds mndiode"),
+        pcopy("msource", 30, "600 uA into outp, vdd/3 of headroom"),
+        ndiode,
+        ncopy("msink", 30, "600 uA out of inp"),
+        ncopy("mfbsink", 6.5, "load of mfb"),
+        ncopy("menable", 0.5, "switch that opens the replica branch without ib"),
+        mos("mcg", nmos, 600e-6, 15.7, 0.13 * um, "common gate, 9 mS for zin, shortest channel so that its gate adds little to the loop"),
+        mos("mfb", pmos, 140e-6, 18, 0.25 * um, "feedback stage, 0.25 um keeps its ft well above the 0.75 GHz crossover, width for flicker"),
+        fixed("mshift", pmos, 0.6 * um, 4 * um, 1, shift),
+        fixed("mreplica", pmos, 2.4 * um, 4 * um, 4, "four copies of mshift, vdd - vsg tracks the corner"),
+        rppd("rshift", 975e3, 0.5 * um, "shift of about 0.38 V at 0.4 uA, high value for low noise"),
+        rppd("rreplica", 390e3, 0.5 * um, "replica current (vdd - vsg)/r, so the shift is 0.6 of vdd - vsg"),
+        cmim("cshift", 5e-12, "three a side across rshift, 15 pF puts the shift noise corner at 11 kHz"),
+        cmim("ccomp", 110e-15, "gate of mcg to vss, sets 55 degrees of phase margin"),
+    ]
+
+
+@block
+def size_bias():
+    nmos, pmos = "sg13_lv_nmos", "sg13_lv_pmos"
+    um = 1e-6
+
+    master = mos("mref", nmos, 10e-6, 14, 2 * um, "master on ibias, 2 um long so that the outputs track it")
+    cascode = mos("mrefc", nmos, 10e-6, 18, 0.5 * um, "cascode of the master, low vgs")
+    return [
+        master,
+        cascode,
+        fixed("mout", nmos, 2 * master.width, master.length, 2 * master.fingers, "20 uA output, 2 x mref (gm/ID 14, vdsat 148 mV)"),
+        fixed("moutc", nmos, 2 * cascode.width, cascode.length, 2 * cascode.fingers,
+              "output cascode, 2 x mrefc, under 0.5 % per 0.1 V with the pin down to 0.38 V"),
+        fixed("mdis", nmos, 2 * um, 0.13 * um, 1, "pulls the mirror gates to vss while en is low, 20 mV at 10 uA"),
+        fixed("mdivsw", pmos, 10 * um, 0.13 * um, 2, "cuts the divider while en is low, under 0.1 % of its 300 kOhm"),
+        rppd("rcas", 25e3, 1 * um, "10 uA across it sets the cascode gate 0.25 V above the master gate"),
+        rppd("rdiv", 50e3, 1 * um, "divider unit, six in series for 4 uA at 1.2 V"),
+        cmim("cvcm", 5e-12, "one on vcm1 and one on vcm2, 0.4 MHz against the divider"),
+    ]
+
+
+@block
+def size_ota1():
+    nmos, pmos = "sg13_lv_nmos", "sg13_lv_pmos"
+    um = 1e-6
+
+    # nmos mirror units of 20 uA, so that every tail is a finger count of the master
+    pdiode = mos("mpib", pmos, 20e-6, 10, 1 * um, "diode on ib")
+    ndiode = mos("mnnb", nmos, 20e-6, 12, 1 * um, "nmos master")
+
+    def ncopy(name, units, reason):
+        return fixed(name, nmos, ndiode.width * units, ndiode.length, ndiode.fingers * units,
+                     f"{reason} ({units} x mnnb, gm/ID 12, vdsat 162 mV)")
+
+    pair = "input pair, 8.4 mS keeps the amplifier under 4 pA/rtHz at the channel input"
+    load = "first-stage load, 1 um long for flicker, its vsg biases the output stage"
+    cross = "cross-coupled, cancels about 0.6 of the first-stage conductance"
+    out = "output stage at the load's vsg, 0.7 mA"
+    sink = "output sink, its current follows the output stage through the cmfb"
+    sense = "cmfb pair at 2vdd/3, gm/ID 17"
+    diode = "cmfb diode load, low vsg leaves the pair its vds at 1.08 V and 85 C"
+    return [
+        pdiode,
+        fixed("mpnb", pmos, pdiode.width, pdiode.length, pdiode.fingers, "feeds mnnb, same as mpib"),
+        ndiode,
+        ncopy("mtail", 40, "800 uA tail"),
+        mos("m1p", nmos, 400e-6, 21, 0.5 * um, pair),
+        mos("m1n", nmos, 400e-6, 21, 0.5 * um, pair),
+        mos("mlp", pmos, 372e-6, 12, 1 * um, load),
+        mos("mln", pmos, 372e-6, 12, 1 * um, load),
+        mos("mxp", pmos, 28e-6, 12, 1 * um, cross),
+        mos("mxn", pmos, 28e-6, 12, 1 * um, cross),
+        mos("mop", pmos, 700e-6, 13.6, 0.25 * um, out),
+        mos("mon", pmos, 700e-6, 13.6, 0.25 * um, out),
+        mos("mnp", nmos, 700e-6, 10, 0.5 * um, sink),
+        mos("mnn", nmos, 700e-6, 10, 0.5 * um, sink),
+        ncopy("mctp", 2, "cmfb tail"),
+        ncopy("mctn", 2, "cmfb tail"),
+        mos("mcsp", nmos, 20e-6, 17, 0.5 * um, sense),
+        mos("mcrp", nmos, 20e-6, 17, 0.5 * um, sense),
+        mos("mcsn", nmos, 20e-6, 17, 0.5 * um, sense),
+        mos("mcrn", nmos, 20e-6, 17, 0.5 * um, sense),
+        mos("mpcs", pmos, 40e-6, 14, 0.5 * um, diode),
+        mos("mpcr", pmos, 40e-6, 14, 0.5 * um, diode),
+        mos("mpcm", pmos, 40e-6, 14, 0.5 * um, "copies the sensed current into cmo"),
+        mos("mncm", nmos, 56.0e-6, 10, 0.5 * um, "cmo diode, sized at tt so that the sinks match the output stage"),
+        fixed("mwake", pmos, 0.3 * um, 10 * um, 1, "pulls sleep up with about 1 uA, loses to mdown whenever ib flows"),
+        ncopy("mdown", 1, "holds sleep low while ib flows"),
+        fixed("mdis", nmos, 1 * um, 0.13 * um, 1, "pulls cmo to vss while ib is off, so that the sinks stop"),
+        rppd("rsense", 30e3, 0.5 * um, "first-stage common-mode sense, one a side"),
+        cmim("csense", 150e-15, "across each rsense, keeps the first-stage common mode fast"),
+        rppd("rzero", 300, 4 * um, "in series with ccomp, moves the zero into the left half plane"),
+        cmim("ccomp", 1.8e-12, "miller capacitor, about 350 MHz of loop crossover in the high range"),
+    ]
+
+
+@block
+def size_ota2():
+    nmos, pmos = "sg13_lv_nmos", "sg13_lv_pmos"
+    um = 1e-6
+
+    pdiode = mos("mpib", pmos, 20e-6, 10, 1 * um, "diode on ib")
+    ndiode = mos("mnnb", nmos, 20e-6, 12, 1 * um, "nmos master")
+
+    def ncopy(name, units, reason):
+        return fixed(name, nmos, ndiode.width * units, ndiode.length, ndiode.fingers * units,
+                     f"{reason} ({units} x mnnb, gm/ID 12, vdsat 162 mV)")
+
+    pair = "input pair, 1 um long for gain"
+    load = "first-stage load, same length as the output stage so that their ratio holds at every corner"
+    cross = "cross-coupled, cancels 0.65 of the first-stage conductance"
+    out = "output stage, sized at the table's vds for 1.5 mA at its own, 1.3 mA at slow"
+    sink = "output sink for the high range, 1.5 mA and 0.2 mA from rcm, 0.25 um keeps the cmo pole above the cmfb crossover"
+    low = "added in the low range for rcm's 0.9 mA"
+    sense = "cmfb pair at vdd/2, weak inversion and 1 um long so that its tail stays 50 mV above vdsat slow and cold"
+    diode = "cmfb diode load, low vsg leaves the pair its vds at 1.08 V and 85 C"
+    return [
+        pdiode,
+        fixed("mpnb", pmos, pdiode.width, pdiode.length, pdiode.fingers, "feeds mnnb, same as mpib"),
+        ndiode,
+        ncopy("mtail", 20, "400 uA tail"),
+        mos("m1p", nmos, 200e-6, 16, 1 * um, pair),
+        mos("m1n", nmos, 200e-6, 16, 1 * um, pair),
+        mos("mlp", pmos, 189e-6, 14, 0.25 * um, load),
+        mos("mln", pmos, 189e-6, 14, 0.25 * um, load),
+        mos("mxp", pmos, 11e-6, 14, 0.25 * um, cross),
+        mos("mxn", pmos, 11e-6, 14, 0.25 * um, cross),
+        mos("mop", pmos, 1400e-6, 14, 0.25 * um, out),
+        mos("mon", pmos, 1400e-6, 14, 0.25 * um, out),
+        mos("mnp", nmos, 1700e-6, 10, 0.25 * um, sink),
+        mos("mnn", nmos, 1700e-6, 10, 0.25 * um, sink),
+        mos("mlowp", nmos, 700e-6, 10, 0.25 * um, low),
+        mos("mlown", nmos, 700e-6, 10, 0.25 * um, low),
+        fixed("mpass", nmos, 2 * um, 0.13 * um, 1, "passes cmi to the low-range sinks, gate capacitance only"),
+        fixed("moff", nmos, 1 * um, 0.13 * um, 1, "holds the low-range sinks off in the high range"),
+        ncopy("mctp", 3, "cmfb tail"),
+        ncopy("mctn", 3, "cmfb tail"),
+        mos("mcsp", nmos, 30e-6, 22, 1 * um, sense),
+        mos("mcrp", nmos, 30e-6, 22, 1 * um, sense),
+        mos("mcsn", nmos, 30e-6, 22, 1 * um, sense),
+        mos("mcrn", nmos, 30e-6, 22, 1 * um, sense),
+        mos("mpcs", pmos, 60e-6, 14, 0.5 * um, diode),
+        mos("mpcr", pmos, 60e-6, 14, 0.5 * um, diode),
+        mos("mpcm", pmos, 60e-6, 14, 0.5 * um, "copies the sensed current into cmo"),
+        mos("mncm", nmos, 66.9e-6, 10, 0.25 * um, "cmo diode, sized at tt so that v2 sits at vdd/2"),
+        fixed("mwake", pmos, 0.3 * um, 10 * um, 1, "pulls sleep up with about 1 uA, loses to mdown whenever ib flows"),
+        ncopy("mdown", 1, "holds sleep low while ib flows"),
+        fixed("mdis", nmos, 1 * um, 0.13 * um, 1, "pulls cmo to vss while ib is off, so that the sinks stop"),
+        rppd("rsense", 30e3, 0.5 * um, "first-stage common-mode sense, one a side"),
+        cmim("csense", 150e-15, "across each rsense, keeps the first-stage common mode fast"),
+        rppd("rzero", 350, 4 * um, "in series with ccomp, moves the zero into the left half plane"),
+        cmim("ccomp", 0.8e-12, "miller capacitor, about 280 MHz of loop crossover in the high range"),
+    ]
+
+
+def main():
+    for name, function in BLOCKS.items():
+        print(f"nicbuf_{name}")
+        for device in function():
+            print(f"  {device}")
+        print()
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,171 @@
+import math
+
+import numpy as np
+import pytest
+
+from nicbuf import measure
+from nicbuf.measure import MeasureError
+
+
+def biquad_with_highpass(frequency, gain_db=66.0, f0=13e6, q=1 / math.sqrt(2), fhp=8e3):
+    s = 2j * np.pi * frequency
+    w0, whp = 2 * np.pi * f0, 2 * np.pi * fhp
+    return 10 ** (gain_db / 20) / (1 + s / (w0 * q) + (s / w0) ** 2) * s / (s + whp)
+
+
+FREQUENCY = np.logspace(2, 8, 241)
+
+
+def db(vector):
+    return 20 * np.log10(np.abs(vector))
+
+
+def test_corners_of_a_known_filter():
+    response = db(biquad_with_highpass(FREQUENCY))
+    assert measure.value_at(FREQUENCY, response, 1e6) == pytest.approx(66.0, abs=0.02)
+    assert measure.corner_above(FREQUENCY, response) == pytest.approx(13e6, rel=0.01)
+    assert measure.corner_below(FREQUENCY, response) == pytest.approx(8e3, rel=0.01)
+
+
+def test_corners_catch_a_factor_of_two():
+    response = db(biquad_with_highpass(FREQUENCY, f0=6.5e6, fhp=16e3))
+    assert measure.corner_above(FREQUENCY, response) == pytest.approx(6.5e6, rel=0.01)
+    assert measure.corner_below(FREQUENCY, response) == pytest.approx(16e3, rel=0.01)
+
+
+def test_corner_that_the_sweep_does_not_reach_fails():
+    response = db(biquad_with_highpass(FREQUENCY, fhp=10.0))
+    with pytest.raises(MeasureError):
+        measure.corner_below(FREQUENCY, response)
+    with pytest.raises(MeasureError):
+        measure.corner_above(FREQUENCY, db(biquad_with_highpass(FREQUENCY, f0=1e9)))
+
+
+def test_garbled_sweeps_fail():
+    with pytest.raises(MeasureError):
+        measure.value_at(FREQUENCY[::-1], db(biquad_with_highpass(FREQUENCY)), 1e6)
+    with pytest.raises(MeasureError):
+        measure.value_at(FREQUENCY, np.full(FREQUENCY.size, np.nan), 1e6)
+    with pytest.raises(MeasureError):
+        measure.value_at(FREQUENCY, db(biquad_with_highpass(FREQUENCY)), 1e9)
+
+
+def sampled(frequencies, amplitudes, stop=3e-6, step=0.05e-9, phases=None):
+    time = np.arange(0, stop, step)
+    time = np.concatenate([time, time[1:-1:7] + step / 3])
+    time.sort()
+    phases = phases or [0.3 * i for i in range(len(frequencies))]
+    value = sum(a * np.sin(2 * np.pi * f * time + p) for f, a, p in zip(frequencies, amplitudes, phases))
+    return time, value + 0.6
+
+
+def test_tone_amplitude_and_its_sign_free_fit():
+    time, value = sampled([1e6], [20e-3], stop=5e-6)
+    assert measure.tone_amplitude(time, value, 1e6, 4, settle=0.5e-6) == pytest.approx(20e-3, rel=1e-3)
+    assert measure.tone_amplitude(time, -value, 1e6, 4, settle=0.5e-6) == pytest.approx(20e-3, rel=1e-3)
+    assert measure.tone_amplitude(time, value / 2, 1e6, 4) == pytest.approx(10e-3, rel=1e-3)
+
+
+def test_spectrum_finds_a_small_product_beside_large_tones():
+    time, value = sampled([61.5e6, 120e6, 3e6], [30e-3, 20e-3, 100e-6])
+    frequencies, amplitudes = measure.spectrum(time, value, time[-1] - 2e-6, 0.5e6, 2 ** 14)
+    assert measure.amplitude_at(frequencies, amplitudes, 3e6) == pytest.approx(100e-6, rel=0.02)
+    assert measure.amplitude_at(frequencies, amplitudes, 61.5e6) == pytest.approx(30e-3, rel=0.01)
+    with pytest.raises(MeasureError):
+        measure.amplitude_at(frequencies, amplitudes, 3.1e6)
+
+
+def test_im3_below_tone_known_answer_and_direction():
+    assert measure.im3_below_tone(100e-6, 2000, 50e-6) == pytest.approx(60.0)
+    assert measure.im3_below_tone(50e-6, 2000, 50e-6) == pytest.approx(66.02, abs=0.01)
+    assert measure.im3_below_tone(100e-6, 4000, 50e-6) == pytest.approx(66.02, abs=0.01)
+    for wrong in [(0, 2000, 50e-6), (1e-4, -2000, 50e-6), (float("nan"), 2000, 50e-6)]:
+        with pytest.raises(MeasureError):
+            measure.im3_below_tone(*wrong)
+
+
+def test_worst_picks_by_sense_in_both_orders():
+    assert measure.worst([30.0, 45.0], "max") == 45.0
+    assert measure.worst([45.0, 30.0], "max") == 45.0
+    assert measure.worst([30.0, 45.0], "min") == 30.0
+    assert measure.worst([45.0, 30.0], "min") == 30.0
+    for wrong in ([], [1.0, float("nan")], ["1"]):
+        with pytest.raises(MeasureError):
+            measure.worst(wrong, "max")
+    with pytest.raises(MeasureError):
+        measure.worst([1.0], "largest")
+
+
+def test_band_worst_looks_only_inside_the_band():
+    frequency = np.array([0.5e6, 1e6, 50e6, 150e6, 300e6])
+    rising = np.array([99.0, 20.0, 30.0, 40.0, 99.0])
+    assert measure.band_worst(frequency, rising, 1e6, 150e6, "max") == 40.0
+    assert measure.band_worst(frequency, rising[::-1], 1e6, 150e6, "max") == 40.0
+    with pytest.raises(MeasureError):
+        measure.band_worst(frequency[:3], rising[:3], 1e6, 150e6, "max")
+
+
+def test_buffer_impedance_removes_the_source_branch():
+    frequency = np.array([1e6, 150e6])
+    buffer = np.array([30.0, 40.0 + 10j])
+    source = 1 / (1 / 1e3 + 2j * np.pi * frequency * 0.3e-12)
+    node = 1 / (1 / buffer + 1 / source)
+    assert np.allclose(measure.buffer_impedance(frequency, node), buffer)
+
+
+def write(path, names, rows):
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+
+
+def test_read_wrdata_complex_columns(tmp_path):
+    path = tmp_path / "a.dat"
+    write(path, ["frequency", "zt", "zt"], [[1e3, 1.0, -2.0], [1e4, 0.5, 0.25]])
+    data = measure.read_wrdata(path)
+    assert data["zt"][0] == 1 - 2j and data["frequency"][1] == 1e4
+
+
+def test_read_wrdata_refuses_missing_and_garbled_files(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "none.dat")
+    path = tmp_path / "b.dat"
+    path.write_text("frequency zt\n1e3 abc\n1e4 1\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path)
+    write(path, ["frequency", "zt"], [[1e3, float("nan")], [1e4, 1.0]])
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path)
+
+
+def test_zt_command_on_a_known_filter(tmp_path, capsys):
+    for name, gain in (("high", 66.0), ("low", 53.0)):
+        zt = biquad_with_highpass(FREQUENCY, gain_db=gain)
+        node = 1 / (1 / 30.0 + 1 / 1e3 + 2j * np.pi * FREQUENCY * 0.3e-12)
+        write(tmp_path / f"zt_{name}.dat", ["frequency", "zt", "zt", "zin", "zin"],
+              np.column_stack([FREQUENCY, zt.real, zt.imag, node.real, node.imag]))
+    assert measure.main(["zt", str(tmp_path)]) == 0
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(values["zt_high_db"]) == pytest.approx(66.0, abs=0.02)
+    assert float(values["zt_low_db"]) == pytest.approx(53.0, abs=0.02)
+    assert float(values["fhp_low_khz"]) == pytest.approx(8.0, rel=0.01)
+    assert float(values["buffer_loss_high_db"]) == pytest.approx(20 * math.log10(1030 / 1000), abs=0.01)
+
+
+def test_zt_command_fails_on_a_missing_file(tmp_path):
+    assert measure.main(["zt", str(tmp_path)]) == 1
+
+
+def test_settle_time_of_a_known_decay():
+    time = np.linspace(0, 100e-6, 10001)
+    common = 0.6 - 0.6 * np.exp(-time / 10e-6)
+    difference = 0.2 * np.exp(-time / 5e-6)
+    settled = measure.settle_time(time, [common, difference], [0.6, 0.0], [30e-3, 20e-3])
+    assert settled == pytest.approx(10e-6 * math.log(0.6 / 30e-3), rel=0.01)
+    assert measure.settle_time(time, [difference, common], [0.0, 0.6], [20e-3, 30e-3]) == settled
+
+
+def test_settle_time_refuses_a_run_that_never_settles():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, [np.zeros(101)], [0.6], [30e-3])
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, [np.zeros(100)], [0.0], [30e-3])
