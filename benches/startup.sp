@@ -1,4 +1,4 @@
-* nicbuf start-up from enable, supply up and every node at 0 V, high range
+* nicbuf start-up from enable, supply up and every node at 0 V, both ranges
 .include cells.inc
 .include channel.inc
 
@@ -12,6 +12,13 @@ save v(outp) v(outn)
 tran 10n 150u 0 50n uic
 let outp = v(outp)
 let outn = v(outn)
-wrdata startup.dat outp outn
+wrdata startup_high.dat outp outn
+alterparam high=0
+reset
+save v(outp) v(outn)
+tran 10n 150u 0 50n uic
+let outp = v(outp)
+let outn = v(outn)
+wrdata startup_low.dat outp outn
 .endc
 .end

@@ -226,12 +226,13 @@ def command_zin(path):
     print(f"zin_1mhz_ohm = {float(np.interp(6, np.log10(frequency), impedance)):.4f}")
 
 
-def command_startup(path, supply, enable_at):
-    data = read_wrdata(path)
-    time = data["time"].real
-    common, difference = (data["outp"].real + data["outn"].real) / 2, data["outp"].real - data["outn"].real
-    settled = settle_time(time, [common, difference], [supply / 2, 0.0], [30e-3, 20e-3], enable_at)
-    print(f"settle_us = {(settled - enable_at) * 1e6:.3f}")
+def command_startup(paths, supply, enable_at):
+    for path in paths:
+        data = read_wrdata(path)
+        time = data["time"].real
+        common, difference = (data["outp"].real + data["outn"].real) / 2, data["outp"].real - data["outn"].real
+        settled = settle_time(time, [common, difference], [supply / 2, 0.0], [30e-3, 20e-3], enable_at)
+        print(f"settle_us = {(settled - enable_at) * 1e6:.3f}")
 
 
 def command_corner(path):
@@ -267,7 +268,7 @@ def main(argv=None):
     sub.add_parser("zin").add_argument("path")
     sub.add_parser("corner").add_argument("path")
     startup = sub.add_parser("startup")
-    startup.add_argument("path")
+    startup.add_argument("paths", nargs="+")
     startup.add_argument("--supply", type=float, required=True)
     startup.add_argument("--enable-at", type=float, required=True)
     tone = sub.add_parser("tone")
@@ -288,7 +289,7 @@ def main(argv=None):
         elif args.what == "zin":
             command_zin(args.path)
         elif args.what == "startup":
-            command_startup(args.path, args.supply, args.enable_at)
+            command_startup(args.paths, args.supply, args.enable_at)
         elif args.what == "corner":
             command_corner(args.path)
         elif args.what == "tone":

@@ -130,13 +130,15 @@ def block(function):
 
 K = 10 ** (13 / 20)
 F0 = 13e6
-R3 = 1000.0
+# r3 makes up the 0.073 dB that the buffer and amplifiers lose at tt (bench zt)
+R3_LOSS_DB = 0.073
+R3 = 1000.0 * 10 ** (R3_LOSS_DB / 20)
 R2 = 1000.0
 R4 = 2000.0
 RCM = 2000.0
 TRIM_STEP = 0.037
 TRIM_CODE_TYPICAL = 6
-C_TRIMMED = 1 / (2 * math.pi * F0 * math.sqrt(R3 * R4))
+C_TRIMMED = 1 / (2 * math.pi * F0 * math.sqrt(1000.0 * R4))
 C_FIXED = C_TRIMMED / (1 + TRIM_STEP * TRIM_CODE_TYPICAL)
 C_UNIT = TRIM_STEP * C_FIXED
 # off switches put their drain junctions in series with the idle units; seen at code 6 with ideal amplifiers
@@ -164,7 +166,7 @@ def size_rnet():
     parts = []
     for name, ohms, at_vdd in (("r3", R3, False), ("r2", R2, False), ("r4", R4, False), ("rcm", RCM, True)):
         unit = ohms / (K - 1)
-        parts.append(rppd(name, ohms, 2e-6, f"{name} of the high range"))
+        parts.append(rppd(name, ohms, 2e-6, f"{name} of the high range" + ", makes up the typical loss" * (name == "r3")))
         parts.append(switch(f"s{name}", 0.02 * unit, at_vdd, f"2 % of the {unit:.1f} Ohm unit that divides {name} by k"))
         on = 0.95 * 0.02 * unit * (SWITCH_VDD_TYPICAL / SWITCH_VDD_SLOW if at_vdd else SWITCH_VG_TYPICAL / SWITCH_VG_SLOW)
         parts.append(rppd(f"u{name}", unit - on, 4e-6, f"unit r/(k-1) less the switch's typical {on:.1f} Ohm"))
