@@ -31,7 +31,12 @@ gmid: $(SPICEINIT)/.spiceinit
 	mkdir -p build/gmid
 	cp gmid/gmid.sp gmid/switch.sp build/gmid/
 	cd build/gmid && SPICE_USERINIT_DIR=$(CURDIR)/$(SPICEINIT) ngspice -b gmid.sp > gmid.log
-	cd build/gmid && SPICE_USERINIT_DIR=$(CURDIR)/$(SPICEINIT) ngspice -b switch.sp | grep '='
+	for corner in "ss 1.08 -20" "tt 1.2 27"; do \
+	  set -- $$corner; \
+	  printf '.lib %s/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_%s\n.param supply=%s\n.temp %s\n' $(PDK_ROOT) $$1 $$2 $$3 > build/gmid/switch_corner.inc; \
+	  echo "switch on-resistance, 100 um, $$1 $$2 V $$3 C (vg end, vdd end):"; \
+	  (cd build/gmid && SPICE_USERINIT_DIR=$(CURDIR)/$(SPICEINIT) ngspice -b switch.sp | grep '^1m'); \
+	done
 	$(PYTHON) gmid/tables.py build/gmid gmid
 
 # im3 with both tones 10 dB lower: the product must fall by 30 dB (recorded in doc/runs, outside CI)

@@ -3,7 +3,7 @@
 .include channel.inc
 
 .param tone=50u
-.option reltol=1e-5 vntol=1e-7
+.option vntol=1e-7
 iac inn inp dc 0 ac 1
 itone1 inn inp dc 0 sin(0 {tone} 61.5meg)
 itone2 inn inp dc 0 sin(0 {tone} 120meg)
