@@ -35,7 +35,7 @@ gmid: $(SPICEINIT)/.spiceinit
 	  set -- $$corner; \
 	  printf '.lib %s/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_%s\n.param supply=%s\n.temp %s\n' $(PDK_ROOT) $$1 $$2 $$3 > build/gmid/switch_corner.inc; \
 	  echo "switch on-resistance, 100 um, $$1 $$2 V $$3 C (vg end, vdd end):"; \
-	  (cd build/gmid && SPICE_USERINIT_DIR=$(CURDIR)/$(SPICEINIT) ngspice -b switch.sp | grep '^1m'); \
+	  (cd build/gmid && SPICE_USERINIT_DIR=$(CURDIR)/$(SPICEINIT) ngspice -b switch.sp 2>&1 | grep '^1m'); \
 	done
 	$(PYTHON) gmid/tables.py build/gmid gmid
 
