@@ -39,7 +39,9 @@ corners come from ``signoff run`` and are listed in the README. The crossings (s
      - Each switch is sized at that corner for 2 % of its resistor unit (5 % below, for the vg level
        seen in the channel), and the low-range capacitor units for 3 Ohm. Trim-unit switches keep
        the low-range switch's time constant. Wells are tied to the vg end, rcm's switch sits at vdd.
-     - bench oppoint in the low range prints each switch's on-resistance (1/gds).
+     - bench oppoint in the low range prints each switch's on-resistance (1/gds). At slow: r3's
+       5.54 Ohm (1.92 % of its unit), r2's 5.43, r4's 11.30 (1.96 %), rcm's 10.89 (1.89 %), and
+       2.82 and 2.95 Ohm for the capacitor units of c1 and c2.
    * - DR4
      - rcm's current in the low range starved OTA2's output stage, so zt_low fell to 51.9 dBOhm at
        fast.
@@ -71,8 +73,9 @@ corners come from ``signoff run`` and are listed in the README. The crossings (s
      - The IM3 budget added its parts in power, and the low-range product is close to the
        simulator's tolerance.
      - minor
-     - The im3 bench runs at reltol 1e-5 and vntol 0.1 uV, below the products it measures (5.7 uV
-       high, 1.0 uV low at tt).
+     - The im3 bench sets vntol to 0.1 uV, below the products it measures (5.8 uV high and 1.0 uV
+       low at tt). reltol stays at 1e-4, because at 1e-5 the operating point at slow no longer
+       converged.
      - ``make dr8`` repeats im3 with both tones 10 dB lower, outside CI; its record is in
        doc/runs.
    * - DR9

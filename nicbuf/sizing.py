@@ -320,18 +320,24 @@ def size_bias():
     ]
 
 
+def amplifier_bias():
+    """The amplifiers' diode on ib and their nmos master of 20 uA, so that every tail is a finger count of the master."""
+    pdiode = mos("mpib", "sg13_lv_pmos", 20e-6, 10, 1e-6, "diode on ib")
+    ndiode = mos("mnnb", "sg13_lv_nmos", 20e-6, 12, 1e-6, "nmos master")
+
+    def ncopy(name, units, reason):
+        return fixed(name, "sg13_lv_nmos", ndiode.width * units, ndiode.length, ndiode.fingers * units,
+                     f"{reason} ({units} x mnnb, gm/ID 12, vdsat 162 mV)")
+
+    return pdiode, ndiode, ncopy
+
+
 @block
 def size_ota1():
     nmos, pmos = "sg13_lv_nmos", "sg13_lv_pmos"
     um = 1e-6
 
-    # nmos mirror units of 20 uA, so that every tail is a finger count of the master
-    pdiode = mos("mpib", pmos, 20e-6, 10, 1 * um, "diode on ib")
-    ndiode = mos("mnnb", nmos, 20e-6, 12, 1 * um, "nmos master")
-
-    def ncopy(name, units, reason):
-        return fixed(name, nmos, ndiode.width * units, ndiode.length, ndiode.fingers * units,
-                     f"{reason} ({units} x mnnb, gm/ID 12, vdsat 162 mV)")
+    pdiode, ndiode, ncopy = amplifier_bias()
 
     pair = "input pair, 8.4 mS keeps the amplifier under 4 pA/rtHz at the channel input"
     load = "first-stage load, 1 um long for flicker, its vsg biases the output stage"
@@ -380,12 +386,7 @@ def size_ota2():
     nmos, pmos = "sg13_lv_nmos", "sg13_lv_pmos"
     um = 1e-6
 
-    pdiode = mos("mpib", pmos, 20e-6, 10, 1 * um, "diode on ib")
-    ndiode = mos("mnnb", nmos, 20e-6, 12, 1 * um, "nmos master")
-
-    def ncopy(name, units, reason):
-        return fixed(name, nmos, ndiode.width * units, ndiode.length, ndiode.fingers * units,
-                     f"{reason} ({units} x mnnb, gm/ID 12, vdsat 162 mV)")
+    pdiode, ndiode, ncopy = amplifier_bias()
 
     pair = "input pair, 1 um long for gain"
     load = "first-stage load, same length as the output stage so that their ratio holds at every corner"

@@ -15,9 +15,35 @@ nicbuf is one differential receive-baseband channel for a SAW-less LTE receiver 
 
 ## Results
 
-Every figure below is from the schematic (transistor level, with estimated wire loads), simulated by `signoff` in ngspice 45 with the kit's models. The column tt comes from `signoff sim signoff/nicbuf.toml BENCH --corner tt`, and the slow and fast columns from `signoff run signoff/nicbuf.toml`. Corner names are those of the locked limits: slow is ss, 1.08 V, -20 C with rppd and MIM at wcs, fast is ff, 1.32 V, 85 C at bcs.
+Every figure below is from the schematic (transistor level, with estimated wire loads), simulated by `signoff` in ngspice 45 with the kit's models. No block is drawn yet, so no figure comes from an extracted layout, and the stability, model and logic rows have no bench yet. Corner names are those of the locked limits: slow is ss, 1.08 V, -20 C with rppd and MIM at wcs, fast is ff, 1.32 V, 85 C at bcs.
 
-RESULTS_TABLE
+The table below is from `signoff run signoff/nicbuf.toml` (the run that `make test` makes) on the schematic. Where a row is judged at several supplies and temperatures (the trimmed corners, at 1.08 and 1.32 V and at -20 and 85 C) or over 30 mismatch samples (offset, as mean and three sigma) or in both ranges (power, start-up), the cell gives the range of values. Corners that a row leaves out are marked not run, as the locked limits set them.
+
+| Row | Limit | tt | slow | fast | Unit |
+|---|---|---|---|---|---|
+| zt_high | 65 to 67 | 66.01 | 66.76 | 65.2 | dBOhm |
+| zt_low | 52 to 54 | 52.98 | 53.78 | 52.15 | dBOhm |
+| fhp_high | at most 20 | 8.073 | 8.4 | 7.625 | kHz |
+| fhp_low | at most 20 | 8.13 | 8.832 | 7.197 | kHz |
+| f3db_high | 12.35 to 13.65 | 12.83 to 13.04 | 12.97 to 13.1 | 12.75 to 12.98 | MHz |
+| f3db_low | 12.35 to 13.65 | 12.94 to 13.36 | 13.09 to 13.52 | 12.5 to 12.91 | MHz |
+| f3db_mid_high | reported | 12.44 to 12.64 | 10.24 to 10.38 | 15.47 to 15.72 | MHz |
+| f3db_mid_low | reported | 12.15 to 12.56 | 9.944 to 10.33 | 15.2 to 15.64 | MHz |
+| zin | at most 50 | 35.22 | 31.9 | 39.08 | Ohm |
+| im3_high | at least 60 | 84.8 | 83.3 | 85.05 | dB |
+| im3_low | at least 60 | 87.36 | 85.26 | 88.39 | dB |
+| noise | at most 30 | 15.71 | 14.34 | 17.51 | pA/rtHz |
+| offset_high | -20 to 20 | -4.38 to 3.361 | not run | not run | mV |
+| offset_low | -20 to 20 | -4.355 to 3.402 | not run | not run | mV |
+| power | at most 16 | 9.773 to 11.44 | not run | not run | mW |
+| im3_high_stretch | at least 70 (stretch) | 84.8 | 83.3 | 85.05 | dB |
+| im3_low_stretch | at least 70 (stretch) | 87.36 | 85.26 | 88.39 | dB |
+| noise_stretch | at most 20 (stretch) | 15.71 | 14.34 | 17.51 | pA/rtHz |
+| main_tt | 65 to 67 | 66.01 | not run | not run | dBOhm |
+| main | 65 to 67 | 66.01 | 66.76 | 65.2 | dBOhm |
+| startup | at most 200 | 1.992 to 2.02 | 2.249 to 2.256 | 1.711 to 1.802 | us |
+
+The trim bench sets the code in each range at 1.2 V and 27 C for each process corner and then holds it. It chose code 7 at tt in both ranges, codes 1 (high) and 0 (low) at slow, and 15 in both ranges at fast, so the slow and fast corners use the ends of the bank. At fast the high range is clamped at code 15, where the routine predicts 13.02 MHz from the corner at mid-code. The rows still hold at every corner. The untrimmed corner at mid-code spans 9.9 to 15.7 MHz over the process corners, supplies and temperatures.
 
 Rows not yet met or built stand in [signoff/pending](signoff/pending) with their reason. The design review's findings and the runs that cover them are in [doc/design_review.rst](doc/design_review.rst), and the design failures met on the way in [doc/notes.md](doc/notes.md).
 
