@@ -76,8 +76,9 @@ corners come from ``signoff run`` and are listed in the README. The crossings (s
      - The im3 bench sets vntol to 0.1 uV, below the products it measures (5.8 uV high and 1.0 uV
        low at tt). reltol stays at 1e-4, because at 1e-5 the operating point at slow no longer
        converged.
-     - ``make dr8`` repeats im3 with both tones 10 dB lower, outside CI; its record is in
-       doc/runs.
+     - ``make dr8`` repeats im3 at tt with both tones 10 dB lower, outside CI (records in
+       doc/runs). The product fell by 29.5 dB in the high range (5.76 to 0.194 uV) and by 29.1 dB
+       in the low range (0.960 to 0.0335 uV), the slope of a third-order product.
    * - DR9
      - One two-tone transient takes minutes and six run in CI.
      - minor
