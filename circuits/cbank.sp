@@ -16,9 +16,9 @@ xct3 trim3 out cap_cmim w=37.34u l=37.34u ; trim bit 3, 3.7% of cfix a step (2.0
 * low-range unit, (k-1) cfix
 xsl low lob vg vg sg13_lv_pmos w=2665.000u l=0.130u ng=533 ad=507.1p as=507.1p pd=2873u ps=2873u ; low-range unit, 3 Ohm (at most 3.00 Ohm at ss, -20 C, 1.08 V)
 xcl0 low out cap_cmim w=64.82u l=64.82u ; a quarter of (k-1) cfix, four in parallel, with the off switches' share (6.313 pF)
-xcl1 low out cap_cmim w=64.82u l=64.82u
-xcl2 low out cap_cmim w=64.82u l=64.82u
-xcl3 low out cap_cmim w=64.82u l=64.82u
+xcl1 low out cap_cmim w=64.82u l=64.82u ; another quarter of the low-range unit
+xcl2 low out cap_cmim w=64.82u l=64.82u ; another quarter of the low-range unit
+xcl3 low out cap_cmim w=64.82u l=64.82u ; another quarter of the low-range unit
 
 * low-range trim units
 xslt0 lowtrim0 ltb0 vg vg sg13_lv_pmos w=100.000u l=0.130u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u ; low-range trim bit, same time constant (at most 81.08 Ohm at ss, -20 C, 1.08 V)
