@@ -1,4 +1,3 @@
-# nicbuf: the main job runs the whole channel at typical, and test runs the tests and the whole sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 SPICEINIT := build/spiceinit

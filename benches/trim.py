@@ -1,9 +1,3 @@
-"""Trim bench: set the code per range at 1.2 V and 27 C from the corner at mid-code, then hold it at the run's supply and temperature.
-
-signoff runs this once for each corner and condition, with SIGNOFF_HEADER (models, .temp, .param vdd)
-and SIGNOFF_NETLIST (the cells) in the environment, in the folder SIGNOFF_DIR.
-"""
-
 import os
 import re
 import subprocess

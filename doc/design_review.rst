@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of nicbuf was reviewed before design work by reviewers who had no part in it. The table keeps
+The design review of the plan, made before design work, found the ten faults below. The table keeps
 each finding, its failing case, its severity, the fix now in the design, and the run that covers it.
 Figures are from the schematic at the typical corner (tt, 1.2 V, 27 C), each from
 ``signoff sim signoff/nicbuf.toml BENCH --corner tt`` with the bench named. Runs at the slow and fast

@@ -1,7 +1,4 @@
-"""Measurements on ngspice results: AC corners, transient tone amplitudes and two-tone IM3.
-
-Each command reads the files that a bench wrote with wrdata and prints 'name = number' lines.
-"""
+"""Measurements on the wrdata files that the benches write; each command prints 'name = number' lines."""
 
 import argparse
 import math

@@ -1,7 +1,4 @@
-"""Size every block of nicbuf from the gm/ID tables and print each device with its reason.
-
-Run as 'python3 -m nicbuf.sizing'. The netlists in circuits/ carry these sizes, rounded to the kit's grid.
-"""
+"""Block sizes from the gm/ID tables; circuits/ carries them as printed here."""
 
 import dataclasses
 import math

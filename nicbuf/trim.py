@@ -1,8 +1,7 @@
-"""Corner-trim codes for nicbuf from the -3 dB corner measured at mid-code.
+"""Corner-trim codes from the -3 dB corner measured at mid-code.
 
-Both biquad capacitors scale with the code, so the corner goes as 1 / C(code), and
-C(code) = cfix + the units whose bits are set. The same ratio holds in the low range,
-where every capacitor is k times larger.
+Both biquad capacitors scale with the code, so the corner goes as 1 / C(code). The same
+ratio holds in the low range, where every capacitor is k times larger.
 """
 
 import argparse

@@ -64,4 +64,4 @@ Each design failure met while building nicbuf, with its cause and fix. The block
 
 **Operating point lost in the low range at slow.** ngspice's Newton iteration failed there, gmin and source stepping failed too, and the transient fallback stopped before the level shift's 14.6 us time constant had settled. The state it returned had mcg's gate at 1.03 V, 50 mV below vdd, and the zt bench read 0.72 dB of buffer loss instead of 0.08 dB while still inside the limits. With `itl1=1000` the operating point converges directly, and signoff's option line carries it for every bench.
 
-**Operating point lost again under tight tolerances.** With reltol 1e-5 for the two-tone test, the operating point at slow fell back to ngspice's transient method in both ranges. reltol stays at 1e-4 and only vntol is tightened to 0.1 uV, below the 1 uV product of the low range. At tt the high range's product was 5.761 uV at reltol 1e-5 and 5.762 uV with the settings kept (make dr8, both runs).
+**Operating point lost again under tight tolerances.** With reltol 1e-5 for the two-tone test, the operating point at slow fell back to ngspice's transient method in both ranges. reltol stays at 1e-4 and only vntol is tightened to 0.1 uV, below the 1 uV product of the low range. At tt the high range's product was 5.761 uV at reltol 1e-5 and 5.762 uV with the settings kept, from make dr8 run once at each setting (doc/runs holds the second).
