@@ -31,7 +31,8 @@ corners come from ``signoff run`` and are listed in the README. The crossings (s
      - blocks zin at fast
      - mcg at 9 mS and 0.13 um, mfb at 0.25 um for its transit frequency, 110 fF on mcg's gate for
        the loop's phase margin.
-     - bench zin: 35.4 Ohm worst from 1 to 150 MHz at tt. pm_cb has no bench yet.
+     - bench zin: 35.2 Ohm worst from 1 to 150 MHz at tt, 31.9 at slow, 39.1 at fast. pm_cb has
+       no bench yet.
    * - DR3
      - PMOS range switches at 2vdd/3 have about 0.1 V of overdrive at ss, -20 C, 1.08 V, which moved
        zt_low and the trimmed f3db_low.
@@ -48,14 +49,17 @@ corners come from ``signoff run`` and are listed in the README. The crossings (s
      - blocks zt_low
      - OTA2's low-range sinks are switched in by lo, so its output PMOS keeps 1.30 to 1.69 mA in
        both ranges.
-     - bench zt prints the loss split: at tt the buffer loses 0.07 dB and the rest 0.006 dB (high)
-       and 0.04 dB (low) against 2 r3.
+     - bench zt prints the buffer's loss, 0.07 dB at tt (0.08 at slow, 0.06 at fast), and the rest
+       against 2 kOhm, -0.06 dB (high) and -0.03 dB (low) at tt. r3's 1008 Ohm gives -0.07 dB of
+       that, so the amplifiers and switches lose about 0.01 dB (high) and 0.04 dB (low). At slow
+       and fast the rest follows rppd's 9 % spread.
    * - DR5
      - A single-stage OTA driving a resistor into vg1 gives a DC loop gain below one.
      - blocks fhp_low, pm_dcoc
      - nicbuf_dcoc integrates on 33 pF at a folded-cascode OTA's output and injects through a
        degenerated pair whose gain is raised by k in the low range.
-     - bench zt: fhp 8.0 kHz (high) and 8.1 kHz (low) at tt. pm_dcoc has no bench yet.
+     - bench zt: fhp 8.1 kHz in both ranges at tt, at most 8.8 kHz over the corners. pm_dcoc has
+       no bench yet.
    * - DR6
      - The bank could not give both the planned ratio and steps of 3.5 %.
      - costs margin
@@ -68,7 +72,8 @@ corners come from ``signoff run`` and are listed in the README. The crossings (s
      - blocks startup
      - Each CMFB acts on its output stage's sinks, so with the outputs low the sinks turn off and
        rcm pulls the biquad up.
-     - bench startup, from enable with every node at 0 V: settled in 2.0 us at tt.
+     - bench startup, from enable with every node at 0 V, both ranges: settled in 2.0 us at tt,
+       2.3 us at slow and 1.8 us at fast.
    * - DR8
      - The IM3 budget added its parts in power, and the low-range product is close to the
        simulator's tolerance.
