@@ -4,8 +4,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -42,11 +40,12 @@ def simulate(folder, name, text):
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?mi)^\s*error|timestep too small", done.stdout + done.stderr):
         raise SystemExit(f"error: ngspice failed in {name}; see {folder / (name + '.log')}")
+    if "Transient op started" in done.stdout:
+        print(f"note: in {name} an operating point converged only by ngspice's transient fallback")
 
 
 def corner(folder, name):
-    data = measure.read_wrdata(folder / f"{name}.dat")
-    return measure.corner_above(data["frequency"].real, 20 * np.log10(np.abs(data["zt"])), 1e6)
+    return measure.f3db_of(folder / f"{name}.dat")
 
 
 def main():

@@ -65,8 +65,8 @@ corners come from ``signoff run`` and are listed in the README. The crossings (s
      - costs margin
      - cu is 3.7 % of cfix, the typical corner trims to code 6, and the trim routine clamps at 0
        and 15 and says so.
-     - tests/test_trim.py (clamping and known filters); bench trim at tt trims to code 7 in both
-       ranges.
+     - tests/test_trim.py (clamping and known filters); bench trim at tt trims to code 7 (high)
+       and 6 (low).
    * - DR7
      - The biquad has a second DC state with every amplifier input low.
      - blocks startup

@@ -232,10 +232,10 @@ def command_startup(paths, supply, enable_at):
         print(f"settle_us = {(settled - enable_at) * 1e6:.3f}")
 
 
-def command_corner(path):
+def f3db_of(path):
+    """The -3 dB corner above 1 MHz of the transimpedance zt in a wrdata file, in Hz."""
     data = read_wrdata(path)
-    frequency, zt = data["frequency"].real, data["zt"]
-    print(f"f3db_mhz = {corner_above(frequency, _db(zt), 1e6) / 1e6:.5f}")
+    return corner_above(data["frequency"].real, _db(data["zt"]), 1e6)
 
 
 def command_tone(path, frequency, current, periods, settle, name):
@@ -263,7 +263,6 @@ def main(argv=None):
     sub = parser.add_subparsers(dest="what", required=True)
     sub.add_parser("zt").add_argument("folder")
     sub.add_parser("zin").add_argument("path")
-    sub.add_parser("corner").add_argument("path")
     startup = sub.add_parser("startup")
     startup.add_argument("paths", nargs="+")
     startup.add_argument("--supply", type=float, required=True)
@@ -287,8 +286,6 @@ def main(argv=None):
             command_zin(args.path)
         elif args.what == "startup":
             command_startup(args.paths, args.supply, args.enable_at)
-        elif args.what == "corner":
-            command_corner(args.path)
         elif args.what == "tone":
             command_tone(args.path, args.frequency, args.current, args.periods, args.settle, args.name)
         else:

@@ -169,3 +169,12 @@ def test_settle_time_refuses_a_run_that_never_settles():
         measure.settle_time(time, [np.zeros(101)], [0.6], [30e-3])
     with pytest.raises(MeasureError):
         measure.settle_time(time, [np.zeros(100)], [0.0], [30e-3])
+
+
+def test_f3db_of_a_known_filter_and_a_garbled_file(tmp_path):
+    zt = biquad_with_highpass(FREQUENCY)
+    write(tmp_path / "a.dat", ["frequency", "zt", "zt"], np.column_stack([FREQUENCY, zt.real, zt.imag]))
+    assert measure.f3db_of(tmp_path / "a.dat") == pytest.approx(13e6, rel=0.01)
+    (tmp_path / "b.dat").write_text("frequency zt zt\n1e6 1 x\n")
+    with pytest.raises(MeasureError):
+        measure.f3db_of(tmp_path / "b.dat")

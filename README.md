@@ -43,7 +43,7 @@ The table below is from `signoff run signoff/nicbuf.toml` (the run that `make te
 | main | 65 to 67 | 66.01 | 66.76 | 65.2 | dBOhm |
 | startup | at most 200 | 1.992 to 2.02 | 2.249 to 2.256 | 1.711 to 1.802 | us |
 
-The trim bench sets the code in each range at 1.2 V and 27 C for each process corner and then holds it. It chose code 7 at tt in both ranges, codes 1 (high) and 0 (low) at slow, and 15 in both ranges at fast, so the slow and fast corners use the ends of the bank. At fast the high range is clamped at code 15, where the routine predicts 13.02 MHz from the corner at mid-code. The rows still hold at every corner. The untrimmed corner at mid-code spans 9.9 to 15.7 MHz over the process corners, supplies and temperatures.
+The trim bench sets the code in each range at 1.2 V and 27 C for each process corner and then holds it. It chose codes 7 (high) and 6 (low) at tt, codes 1 (high) and 0 (low) at slow, and 15 in both ranges at fast, so the slow and fast corners use the ends of the bank. At fast the high range is clamped at code 15, where the routine predicts 13.02 MHz from the corner at mid-code. The rows still hold at every corner. The untrimmed corner at mid-code spans 9.9 to 15.7 MHz over the process corners, supplies and temperatures.
 
 Rows not yet met or built stand in [signoff/pending](signoff/pending) with their reason. The design review's findings and the runs that cover them are in [doc/design_review.rst](doc/design_review.rst), and the design failures met on the way in [doc/notes.md](doc/notes.md).
 
