@@ -1,5 +1,7 @@
-.subckt nicbuf_cb inp inn outp outn ib vdd vss
+.subckt nicbuf_cb inp inn outp outn drivep driven gatep gaten ib vdd vss
 .include wires/cb.sp
+
+* the buffer loop is closed in the parent, drive to gate, so that the stability bench can open it
 
 * bias
 xmdiode ib ib vdd vdd sg13_lv_pmos w=9.820u l=2.000u ng=2 ad=1.866p as=3.339p pd=10.58u ps=21u ; 20 ua, 2 um long for low flicker
@@ -15,11 +17,11 @@ xmenable replica_return nbias vss vss sg13_lv_nmos w=4.050u l=4.000u ng=1 ad=1.3
 
 * positive half
 xmsourcep outp ib vdd vdd sg13_lv_pmos w=294.600u l=2.000u ng=60 ad=55.97p as=57.45p pd=317.4u ps=327.8u ; 30 x mdiode, 600 ua
-xmcgp outp gate_p inp vss sg13_lv_nmos w=108.900u l=0.130u ng=22 ad=20.69p as=22.18p pd=117.3u ps=127.8u ; 9 ms, shortest channel for the loop
+xmcgp outp gatep inp vss sg13_lv_nmos w=108.900u l=0.130u ng=22 ad=20.69p as=22.18p pd=117.3u ps=127.8u ; 9 ms, shortest channel for the loop
 xmsinkp inp nbias vss vss sg13_lv_nmos w=243.000u l=4.000u ng=60 ad=46.17p as=47.39p pd=265.8u ps=274.5u ; 30 x mndiode, 600 ua
-xmfbp gate_p shift_p vdd vdd sg13_lv_pmos w=146.700u l=0.250u ng=30 ad=27.87p as=29.34p pd=158.1u ps=168.5u ; 0.25 um keeps ft above the crossover
-xmfbsinkp gate_p nbias vss vss sg13_lv_nmos w=52.650u l=4.000u ng=13 ad=10.61p as=10.61p pd=61.94u ps=61.94u ; 6.5 x mndiode
-xccompp gate_p vss cap_cmim w=8.51u l=8.51u ; 55 degrees of phase margin
+xmfbp drivep shift_p vdd vdd sg13_lv_pmos w=146.700u l=0.250u ng=30 ad=27.87p as=29.34p pd=158.1u ps=168.5u ; 0.25 um keeps ft above the crossover
+xmfbsinkp drivep nbias vss vss sg13_lv_nmos w=52.650u l=4.000u ng=13 ad=10.61p as=10.61p pd=61.94u ps=61.94u ; 6.5 x mndiode
+xccompp gatep vss cap_cmim w=8.51u l=8.51u ; 55 degrees of phase margin
 xmshiftp shift_p replica vdd vdd sg13_lv_pmos w=0.600u l=4.000u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; a quarter of the replica current
 xrshiftp shift_p inp vss rppd w=0.50u l=1903.08u b=0 ; 975 kohm, shift of about 0.38 v
 xcshiftp1 inp shift_p cap_cmim w=57.68u l=57.68u ; 15 pf with the next two, noise of the shift
@@ -28,11 +30,11 @@ xcshiftp3 inp shift_p cap_cmim w=57.68u l=57.68u ; 5 pf unit
 
 * negative half
 xmsourcen outn ib vdd vdd sg13_lv_pmos w=294.600u l=2.000u ng=60 ad=55.97p as=57.45p pd=317.4u ps=327.8u ; 30 x mdiode, 600 ua
-xmcgn outn gate_n inn vss sg13_lv_nmos w=108.900u l=0.130u ng=22 ad=20.69p as=22.18p pd=117.3u ps=127.8u ; 9 ms, shortest channel for the loop
+xmcgn outn gaten inn vss sg13_lv_nmos w=108.900u l=0.130u ng=22 ad=20.69p as=22.18p pd=117.3u ps=127.8u ; 9 ms, shortest channel for the loop
 xmsinkn inn nbias vss vss sg13_lv_nmos w=243.000u l=4.000u ng=60 ad=46.17p as=47.39p pd=265.8u ps=274.5u ; 30 x mndiode, 600 ua
-xmfbn gate_n shift_n vdd vdd sg13_lv_pmos w=146.700u l=0.250u ng=30 ad=27.87p as=29.34p pd=158.1u ps=168.5u ; 0.25 um keeps ft above the crossover
-xmfbsinkn gate_n nbias vss vss sg13_lv_nmos w=52.650u l=4.000u ng=13 ad=10.61p as=10.61p pd=61.94u ps=61.94u ; 6.5 x mndiode
-xccompn gate_n vss cap_cmim w=8.51u l=8.51u ; 55 degrees of phase margin
+xmfbn driven shift_n vdd vdd sg13_lv_pmos w=146.700u l=0.250u ng=30 ad=27.87p as=29.34p pd=158.1u ps=168.5u ; 0.25 um keeps ft above the crossover
+xmfbsinkn driven nbias vss vss sg13_lv_nmos w=52.650u l=4.000u ng=13 ad=10.61p as=10.61p pd=61.94u ps=61.94u ; 6.5 x mndiode
+xccompn gaten vss cap_cmim w=8.51u l=8.51u ; 55 degrees of phase margin
 xmshiftn shift_n replica vdd vdd sg13_lv_pmos w=0.600u l=4.000u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; a quarter of the replica current
 xrshiftn shift_n inn vss rppd w=0.50u l=1903.08u b=0 ; 975 kohm, shift of about 0.38 v
 xcshiftn1 inn shift_n cap_cmim w=57.68u l=57.68u ; 15 pf with the next two, noise of the shift
