@@ -28,10 +28,10 @@ xmon outn firstn vdd vdd sg13_lv_pmos w=321.750u l=0.250u ng=65 ad=61.88p as=61.
 * the biquad out of its state with every amplifier input low.
 xmnp outp cmi vss vss sg13_lv_nmos w=68.320u l=0.500u ng=14 ad=12.98p as=14.44p pd=73.64u ps=84u ; set by the cmfb
 xmnn outn cmi vss vss sg13_lv_nmos w=68.320u l=0.500u ng=14 ad=12.98p as=14.44p pd=73.64u ps=84u ; set by the cmfb
-xrzerop firstp zerop vss rppd w=4.00u l=4.37u b=0 ; left-half-plane zero
-xrzeron firstn zeron vss rppd w=4.00u l=4.37u b=0 ; left-half-plane zero
-xccompp zerop outp cap_cmim w=34.59u l=34.59u ; miller
-xccompn zeron outn cap_cmim w=34.59u l=34.59u ; miller
+xrzerop firstp zerop vss rppd w=4.00u l=6.68u b=0 ; left-half-plane zero below the second pole
+xrzeron firstn zeron vss rppd w=4.00u l=6.68u b=0 ; left-half-plane zero below the second pole
+xccompp zerop outp cap_cmim w=38.24u l=38.24u ; miller, 2.2 pf
+xccompn zeron outn cap_cmim w=38.24u l=38.24u ; miller, 2.2 pf
 
 * common-mode feedback
 xmctp cmtailp nbias vss vss sg13_lv_nmos w=11.680u l=1.000u ng=4 ad=2.219p as=3.095p pd=13.2u ps=19.64u ; two units

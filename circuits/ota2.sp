@@ -46,10 +46,10 @@ xmoff lowgate lob vss vss sg13_lv_nmos w=1.000u l=0.130u ng=1 ad=0.34p as=0.34p 
 * and so can't feed a level-shifting divider. weak inversion leaves the tails their headroom.
 xmctp cmtailp nbias vss vss sg13_lv_nmos w=17.520u l=1.000u ng=6 ad=3.329p as=4.205p pd=19.8u ps=26.24u ; three units
 xmctn cmtailn nbias vss vss sg13_lv_nmos w=17.520u l=1.000u ng=6 ad=3.329p as=4.205p pd=19.8u ps=26.24u ; three units
-xmcsp cmsense outp cmtailp vss sg13_lv_nmos w=58.200u l=1.000u ng=12 ad=11.06p as=12.51p pd=62.76u ps=73.06u ; senses outp
-xmcrp cmref vcm cmtailp vss sg13_lv_nmos w=58.200u l=1.000u ng=12 ad=11.06p as=12.51p pd=62.76u ps=73.06u ; reference
-xmcsn cmsense outn cmtailn vss sg13_lv_nmos w=58.200u l=1.000u ng=12 ad=11.06p as=12.51p pd=62.76u ps=73.06u ; senses outn
-xmcrn cmref vcm cmtailn vss sg13_lv_nmos w=58.200u l=1.000u ng=12 ad=11.06p as=12.51p pd=62.76u ps=73.06u ; reference
+xmcsp cmsense outp cmtailp vss sg13_lv_nmos w=84.150u l=1.000u ng=17 ad=16.73p as=16.73p pd=95.86u ps=95.86u ; senses outp
+xmcrp cmref vcm cmtailp vss sg13_lv_nmos w=84.150u l=1.000u ng=17 ad=16.73p as=16.73p pd=95.86u ps=95.86u ; reference
+xmcsn cmsense outn cmtailn vss sg13_lv_nmos w=84.150u l=1.000u ng=17 ad=16.73p as=16.73p pd=95.86u ps=95.86u ; senses outn
+xmcrn cmref vcm cmtailn vss sg13_lv_nmos w=84.150u l=1.000u ng=17 ad=16.73p as=16.73p pd=95.86u ps=95.86u ; reference
 xmpcs cmsense cmsense vdd vdd sg13_lv_pmos w=54.670u l=0.500u ng=11 ad=11.13p as=11.13p pd=64.12u ps=64.12u ; diode
 xmpcr cmref cmref vdd vdd sg13_lv_pmos w=54.670u l=0.500u ng=11 ad=11.13p as=11.13p pd=64.12u ps=64.12u ; balances mpcs
 xmpcm cmo cmsense vdd vdd sg13_lv_pmos w=54.670u l=0.500u ng=11 ad=11.13p as=11.13p pd=64.12u ps=64.12u ; copy into cmo

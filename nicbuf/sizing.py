@@ -373,8 +373,8 @@ def size_ota1():
         fixed("mdis", nmos, 1 * um, 0.13 * um, 1, "pulls cmo to vss while ib is off, so that the sinks stop"),
         rppd("rsense", 30e3, 0.5 * um, "first-stage common-mode sense, one a side"),
         cmim("csense", 150e-15, "across each rsense, keeps the first-stage common mode fast"),
-        rppd("rzero", 300, 4 * um, "in series with ccomp, moves the zero into the left half plane"),
-        cmim("ccomp", 1.8e-12, "miller capacitor, about 350 MHz of loop crossover in the high range"),
+        rppd("rzero", 450, 4 * um, "in series with ccomp, puts the zero in the left half plane below the second pole"),
+        cmim("ccomp", 2.2e-12, "miller capacitor, keeps the biquad loop above 50 degrees at ss with bcs passives"),
     ]
 
 
@@ -414,10 +414,10 @@ def size_ota2():
         fixed("moff", nmos, 1 * um, 0.13 * um, 1, "holds the low-range sinks off in the high range"),
         ncopy("mctp", 3, "cmfb tail"),
         ncopy("mctn", 3, "cmfb tail"),
-        mos("mcsp", nmos, 30e-6, 22, 1 * um, sense),
-        mos("mcrp", nmos, 30e-6, 22, 1 * um, sense),
-        mos("mcsn", nmos, 30e-6, 22, 1 * um, sense),
-        mos("mcrn", nmos, 30e-6, 22, 1 * um, sense),
+        mos("mcsp", nmos, 30e-6, 24, 1 * um, sense),
+        mos("mcrp", nmos, 30e-6, 24, 1 * um, sense),
+        mos("mcsn", nmos, 30e-6, 24, 1 * um, sense),
+        mos("mcrn", nmos, 30e-6, 24, 1 * um, sense),
         mos("mpcs", pmos, 60e-6, 14, 0.5 * um, diode),
         mos("mpcr", pmos, 60e-6, 14, 0.5 * um, diode),
         mos("mpcm", pmos, 60e-6, 14, 0.5 * um, "copies the sensed current into cmo"),

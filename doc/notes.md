@@ -44,6 +44,10 @@ Each design failure met while building nicbuf, with its cause and fix. The block
 
 **Tails 8 % high.** Tails that copied the master with other finger widths ran 8 % high. They are exact finger copies now.
 
+**Biquad loop margin at ss with bcs passives.** The stability bench put the biquad loop, broken at OTA1's output, at 43.5 degrees in the high range at ss with bcs passives and -20 C (crossing ss_bcs_cold), against 48.6 at tt. The faster passives move the loop's crossover up to where OTA1's second pole adds its phase. The Miller capacitor went from 1.8 to 2.2 pF and the zero resistor from 300 to 450 Ohm, which gave 54.1 degrees there and 54.8 to 59.3 at tt, slow and fast.
+
+**OTA2's CMFB tail at slow.** The operating-point bench found OTA2's CMFB tail 48 mV above vdsat at slow and 50 mV at ss with bcs passives. The sense pair went from gm/ID 22 to 24 (58 to 84 um), which lowers its vgs and leaves the tail 60 mV, while the CMFB margin fell from 68 to 65 degrees at slow.
+
 ## Offset loop
 
 **Fold sources and sinks without headroom.** At gm/ID 8 their vdsat of about 0.22 V nearly used up the 0.24 V that the cascode bias allowed, leaving 20 to 30 mV. They run at gm/ID 12 and 8 um, with cascodes at gm/ID 24.
