@@ -61,15 +61,27 @@ xmncm2 cmo cmo vss vss sg13_lv_nmos w=2.200u l=8.000u ng=1 ad=0.748p as=0.748p p
 * injection transconductor
 xmtopp injp ib vdd vdd sg13_lv_pmos w=26.850u l=2.000u ng=15 ad=5.37p as=5.37p pd=34.64u ps=34.64u ; fifteen units, balances its tail
 xmtopn injn ib vdd vdd sg13_lv_pmos w=26.850u l=2.000u ng=15 ad=5.37p as=5.37p pd=34.64u ps=34.64u ; fifteen units, balances its tail
-xmgp injp intp sourcep vss sg13_lv_nmos w=78.400u l=2.000u ng=16 ad=14.9p as=16.37p pd=84.48u ps=94.88u ; gm 0.6 mS at 30 uA
-xmgn injn intn sourcen vss sg13_lv_nmos w=78.400u l=2.000u ng=16 ad=14.9p as=16.37p pd=84.48u ps=94.88u ; gm 0.6 mS at 30 uA
+xmgp injp intp sourcep vss sg13_lv_nmos w=235.200u l=2.000u ng=48 ad=44.69p as=46.16p pd=253.4u ps=263.8u ; gm 0.6 mS at 30 uA
+xmgn injn intn sourcen vss sg13_lv_nmos w=235.200u l=2.000u ng=48 ad=44.69p as=46.16p pd=253.4u ps=263.8u ; gm 0.6 mS at 30 uA
 xmgtp sourcep nbias vss vss sg13_lv_nmos w=31.350u l=2.000u ng=15 ad=6.27p as=6.27p pd=39.44u ps=39.44u ; fifteen units
 xmgtn sourcen nbias vss vss sg13_lv_nmos w=31.350u l=2.000u ng=15 ad=6.27p as=6.27p pd=39.44u ps=39.44u ; fifteen units
 xrdeg sourcep sourcen vss rppd w=1.00u l=90.00u b=0 ; 76 uS a side in the high range
 
+* low-range injection range
+* the correction that the low range needs grows with its k-times smaller resistors, so thirty more
+* units a side are switched in at their gates, which keeps them exact copies of the others.
+xmtoplp injp lowib vdd vdd sg13_lv_pmos w=53.700u l=2.000u ng=30 ad=10.2p as=10.74p pd=65.1u ps=69.28u ; thirty units
+xmtopln injn lowib vdd vdd sg13_lv_pmos w=53.700u l=2.000u ng=30 ad=10.2p as=10.74p pd=65.1u ps=69.28u ; thirty units
+xmpassp lowib lob ib vdd sg13_lv_pmos w=1.000u l=0.130u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; passes ib's gate in the low range
+xmoffp lowib lo vdd vdd sg13_lv_pmos w=1.000u l=0.130u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds the units off in the high range
+xmgtlp sourcep lownb vss vss sg13_lv_nmos w=62.700u l=2.000u ng=30 ad=11.91p as=12.54p pd=74.1u ps=78.88u ; thirty units
+xmgtln sourcen lownb vss vss sg13_lv_nmos w=62.700u l=2.000u ng=30 ad=11.91p as=12.54p pd=74.1u ps=78.88u ; thirty units
+xmpassn lownb lo nbias vss sg13_lv_nmos w=1.000u l=0.130u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; passes nbias in the low range
+xmoffn lownb lob vss vss sg13_lv_nmos w=1.000u l=0.130u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds the tails off in the high range
+
 * low range
 * lob is not used, since mlow keeps at least 0.3 V of overdrive with its gate at vdd.
-xrlowp sourcep lowp vss rppd w=2.00u l=8.01u b=0 ; with mlow and xrlown, raises the gm by k
+xrlowp sourcep lowp vss rppd w=2.00u l=19.62u b=0 ; with mlow and xrlown, raises the gm by k
 xmlow lowp lo lown vss sg13_lv_nmos w=8.000u l=0.130u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u ; 150 Ohm on
-xrlown lown sourcen vss rppd w=2.00u l=8.01u b=0 ; with mlow and xrlowp, raises the gm by k
+xrlown lown sourcen vss rppd w=2.00u l=19.62u b=0 ; with mlow and xrlowp, raises the gm by k
 .ends nicbuf_dcoc

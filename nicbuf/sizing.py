@@ -211,6 +211,7 @@ def size_dcoc():
     dda = "cmfb pair, weak inversion so that its tail keeps 0.2 V at vdd/2 slow and cold"
     top = "balanced with its tail, gm/ID 8 keeps 0.14 V above vdsat at vdd/3"
     tail = "30 uA sets the correction range, gm/ID 15 fits under the pair at vdd/2"
+    gm = "three times the width that 30 uA needs, so that 90 uA in the low range leaves the tails their headroom"
     return [
         pmirror("mpib", 10, "diode on ib, 20 uA"),
         pmirror("mpnb", 2, "feeds the nmos master"),
@@ -246,14 +247,22 @@ def size_dcoc():
         fixed("mncm2", nmos, 2.2 * um, 8 * um, 1, "cmo diode, two sink replicas for 2 uA"),
         pmirror("mtopp", 15, top),
         pmirror("mtopn", 15, top),
-        mos("mgp", nmos, 30e-6, 20, 2 * um, "gm 0.6 mS against 11.6 kOhm of degeneration, low vgs for headroom"),
-        mos("mgn", nmos, 30e-6, 20, 2 * um, "gm 0.6 mS against 11.6 kOhm of degeneration, low vgs for headroom"),
+        fixed("mgp", nmos, 235.2 * um, 2 * um, 48, gm),
+        fixed("mgn", nmos, 235.2 * um, 2 * um, 48, gm),
         nmirror("mgtp", 15, tail),
         nmirror("mgtn", 15, tail),
+        pmirror("mtoplp", 30, "low-range units, switched at the gate, " + top),
+        pmirror("mtopln", 30, "low-range units, switched at the gate, " + top),
+        nmirror("mgtlp", 30, "low-range units, switched at the gate, triple the correction range"),
+        nmirror("mgtln", 30, "low-range units, switched at the gate, triple the correction range"),
+        fixed("mpassp", pmos, 1 * um, 0.13 * um, 1, "passes ib's gate to the low-range sources"),
+        fixed("moffp", pmos, 1 * um, 0.13 * um, 1, "holds the low-range sources off in the high range"),
+        fixed("mpassn", nmos, 1 * um, 0.13 * um, 1, "passes nbias to the low-range tails"),
+        fixed("moffn", nmos, 1 * um, 0.13 * um, 1, "holds the low-range tails off in the high range"),
         fixed("mlow", nmos, 8 * um, 0.13 * um, 2, "low-range switch, 150 Ohm with its gate at vdd"),
         rppd("rsense", 50e3, 1 * um, "divider unit, one to sp and three to vdd give 0.75 of v(sp, sn) at 0.625 vdd"),
         rppd("rdeg", 23.26e3, 1 * um, "source to source, 76 uS a side against 2 kOhm of channel for 8 kHz"),
-        rppd("rlow", 1.07e3, 2 * um, "two with mlow in parallel with rdeg, k times the gm in the low range"),
+        rppd("rlow", 2.57e3, 2 * um, "two with mlow in parallel with rdeg, k times the gm in the low range"),
         cmim("cdiff", 3.6e-12, "four from intp to intn, 33 pF of integration with cside and the gm gates"),
         cmim("cside", 3.75e-12, "intp and intn to vss, sets the cmfb crossover near 340 kHz"),
     ]

@@ -10,3 +10,5 @@ xwcmo cmo vss cparasitic c=10f
 xwcmi cmi vss cparasitic c=10f
 xwib ib vss cparasitic c=20f
 xwnbias nbias vss cparasitic c=20f
+xwlowib lowib vss cparasitic c=10f
+xwlownb lownb vss cparasitic c=10f

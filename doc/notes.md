@@ -58,6 +58,8 @@ Each design failure met while building nicbuf, with its cause and fix. The block
 
 **Identical mismatch samples.** Every mismatch run gave the same result because the corner header's `.option seed=1` came first and the first seed wins. The block bench set the seed per run.
 
+**Injection range used up by mismatch.** With 30 fixed seeds the offset loop needed up to 88 % of its injection range at 3 sigma at tt and 133 % at slow (bench offset, which prints the correction current as a share of the injection's tail current). The mcg currents of the two buffer halves differed by 16 uA sigma, against about 1 uA from the buffer's sources and sinks: the buffer's input offset (x_p - x_n) drives current through the source's 1 kOhm. A level-shift mirror of sixteen times the area brought the high range to 24 % at 3 sigma in a scratch copy, and the buffer's shift mirror is being enlarged in its own cell. The low range still needed 60 %, because its resistor network is k times smaller and its mismatch currents k times larger. Thirty more units a side now switch in with the range at their gates, so the low range has three times the high range's 30 uA. The transconductor's pair is three times wider so that its tails keep their headroom at 90 uA (25 mV above vdsat at slow before), and the low-range degeneration went from 1.07 to 2.57 kOhm a side to bring fhp_low back from 13.4 to 8.2 kHz. In the scratch copy with both changes the low range used 19 to 22 % at 3 sigma at tt, slow and fast.
+
 ## Range network and banks
 
 **Off range switches pulled the corner to 11.5 MHz.** With the banks sized from the plan's values (cfix 7.08 pF for 13 MHz at code 6), the biquad built from the range network, the four banks and ideal amplifiers gave 11.51 MHz in the high range and 12.85 MHz in the low range at code 6. The drain junction of each off PMOS switch, whose well is tied to the vg end, sits in series with its idle unit between vg and the output, and the 2.5 mm low-range switch adds most of it. After the switches were widened by 5 % (next note) the parasitic is 1.18 pF in the high range and 0.49 pF in the low range. cfix is 1.18 pF smaller, and the low-range unit carries the 0.69 pF difference, so both ranges sit at 13.00 MHz at code 6 in that run. The switch widths were kept, since the review asks for 3 Ohm at ss, -20 C and 1.08 V.
