@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 SPICEINIT := build/spiceinit
 
-.PHONY: all main test pytest signoff sizing gmid dr8 crossings clean
+.PHONY: all main test pytest signoff sizing gmid dr8 crossings mismatch clean
 
 all: main
 
@@ -43,6 +43,22 @@ dr8:
 	mkdir -p doc/runs
 	signoff sim signoff/nicbuf.toml im3 --corner tt | tee doc/runs/im3_tt_50ua.txt
 	signoff sim signoff/nicbuf.toml im3 --corner tt --at tone=15.81e-6 | tee doc/runs/im3_tt_15ua.txt
+
+# the shortest benches at the crossings of the specification's ranges (recorded in doc/runs, outside CI)
+CROSSINGS := ss_high_cold ff_low_hot tt_low_hot ss_low_hot ss_bcs_cold ff_wcs_hot
+CROSSING_BENCHES := oppoint zt zin noise trim startup stab power main
+crossings:
+	mkdir -p doc/runs build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$corner $$bench"; done; done | \
+	  xargs -P 8 -n 2 sh -c 'signoff sim signoff/crossings.toml $$1 --corner $$0 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.txt 2>&1; echo "exit $$?" >> build/crossings/$$0_$$1.txt'
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "== signoff sim signoff/crossings.toml $$bench --corner $$corner"; grep -v '^Not a sign-off' build/crossings/$${corner}_$$bench.txt; \
+	done; done > doc/runs/crossings.txt
+
+# 200 mismatch draws of the offset bench at tt (recorded in doc/runs, outside CI)
+mismatch:
+	mkdir -p doc/runs
+	signoff sim signoff/nicbuf.toml offset --corner tt --samples 200 | tee doc/runs/mismatch_tt.txt
 
 clean:
 	rm -rf build
