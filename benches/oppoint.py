@@ -17,7 +17,7 @@ OFF_AMPS = 10e-9
 # nets whose devices are switches or power-down logic, in triode or off by design
 LOGIC_NETS = {"lo", "lob", "en", "enb", "sleep", "tb0", "tb1", "tb2", "tb3", "ltb0", "ltb1", "ltb2", "ltb3"}
 
-# devices in triode by design, by cell and (drain, gate) nets
+# devices in triode by design, by cell, one channel net and the gate; an extracted netlist may swap drain and source
 TRIODE = {
     ("nicbuf_cb", "replica_return", "nbias"): "enable switch of the shift replica",
 }
@@ -56,11 +56,11 @@ def resistors(cell):
 
 def saturated(cell, device):
     _, model, drain, gate, source = device
-    if {drain, gate} & LOGIC_NETS:
+    if {drain, gate, source} & LOGIC_NETS:
         return False
     if (model == "sg13_lv_pmos" and gate == "vss") or (model == "sg13_lv_nmos" and gate == "vdd"):
         return False
-    return (cell.name, drain, gate) not in TRIODE
+    return not any((cell.name, channel, gate) in TRIODE for channel in (drain, source))
 
 
 def path(instance, device):
@@ -174,15 +174,16 @@ def main():
         cell = blocks[instance]
         share = 0.0
         for values in runs.values():
-            for side_drain, side_gate in ((drain, gate), (gate, drain)):
-                pair = [item for item in devices(cell) if item[2] == side_drain and item[3] == side_gate]
-                others = [item for item in devices(cell) if item[2] == side_drain and item not in pair]
-                sense = [item for item in resistors(cell) if {side_drain, sense_node} == set(item[1:])]
-                if len(pair) != 1 or not others or len(sense) != 1:
-                    raise SystemExit(f"error: {instance} has no single cross-coupled device at {side_drain}, or no sense resistor")
-                load = sum(value(values, f"{path(instance, item)}[gds]") for item in [*pair, *others])
-                load += 1 / value(values, f"@n.xdut.{instance}.{sense[0][0]}.nr1[r0]")
-                share = max(share, value(values, f"{path(instance, pair[0])}[gm]") / load)
+            for node, other in ((drain, gate), (gate, drain)):
+                touching = [item for item in devices(cell) if node in (item[2], item[4])]
+                pair = [item for item in touching if item[3] == other]
+                sense = [item for item in resistors(cell) if {node, sense_node} == set(item[1:])]
+                if not pair or len(pair) == len(touching) or not sense:
+                    raise SystemExit(f"error: {instance} has no cross-coupled device, other device or sense resistor at {node}")
+                load = sum(abs(value(values, f"{path(instance, item)}[gds]")) for item in touching)
+                load += sum(1 / value(values, f"@n.xdut.{instance}.{item[0]}.nr1[r0]") for item in sense)
+                gain = sum(abs(value(values, f"{path(instance, item)}[gm]")) for item in pair)
+                share = max(share, gain / load)
         print(f"share_{instance[1:]} = {share:.4f}")
 
 
