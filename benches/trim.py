@@ -40,8 +40,9 @@ def simulate(folder, name, text):
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?mi)^\s*error|timestep too small", done.stdout + done.stderr):
         raise SystemExit(f"error: ngspice failed in {name}; see {folder / (name + '.log')}")
-    if "Transient op started" in done.stdout:
-        print(f"note: in {name} an operating point converged only by ngspice's transient fallback")
+    # the transient fallback can settle in a wrong state (a latch, an unsettled level shift)
+    if "Transient op started" in done.stdout + done.stderr:
+        raise SystemExit(f"error: in {name} an operating point converged only by ngspice's transient fallback; see {folder / (name + '.log')}")
 
 
 def corner(folder, name):
@@ -53,12 +54,18 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = f".include {os.environ['SIGNOFF_NETLIST']}"
 
-    simulate(folder, "trim_step", deck(at_trim_point(header), netlist, [("mid_high", 1, trim.MID_CODE), ("mid_low", 0, trim.MID_CODE)]))
+    trim_header = at_trim_point(header)
+    simulate(folder, "trim_step", deck(trim_header, netlist, [("mid_high", 1, trim.MID_CODE), ("mid_low", 0, trim.MID_CODE)]))
     found = trim.codes({"high": corner(folder, "mid_high"), "low": corner(folder, "mid_low")})
     for result in found.values():
         print(f"code_{result.range} = {result.code}")
         if result.clamped:
             print(f"note: {result}")
+
+    simulate(folder, "trim_set", deck(trim_header, netlist, [("set_high", 1, found["high"].code), ("set_low", 0, found["low"].code)]))
+    for result in found.values():
+        print(f"f3db_set_{result.range}_mhz = {corner(folder, 'set_' + result.range) / 1e6:.5f}")
+        print(f"predicted_{result.range}_mhz = {result.corner_hz / 1e6:.5f}")
 
     held = [("held_high", 1, found["high"].code), ("held_low", 0, found["low"].code),
             ("here_mid_high", 1, trim.MID_CODE), ("here_mid_low", 0, trim.MID_CODE)]

@@ -1,34 +1,46 @@
 .subckt nicbuf_cbank vg out tb0 tb1 tb2 tb3 lob ltb0 ltb1 ltb2 ltb3 vss
 
 * fixed part, always in
-xcfix vg out cap_cmim w=62.69u l=62.69u ; 13 MHz at code 6, where the typical corner trims, less the off switches (5.905 pF)
+xcfix vg out cap_cmim w=58.54u l=58.54u ; code 1 gives 0.75 of the 13 MHz value, off switches and half of r2's included (5.15 pF)
 
 * trim units, switch at the vg end with its well on vg
-xst0 trim0 tb0 vg vg sg13_lv_pmos w=30.000u l=0.130u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u ; trim bit, same time constant as the low-range switch (at most 281.09 Ohm at ss, -20 C, 1.08 V)
-xct0 trim0 out cap_cmim w=13.17u l=13.17u ; trim bit 0, 3.7% of cfix a step (0.2623 pF)
-xst1 trim1 tb1 vg vg sg13_lv_pmos w=60.000u l=0.130u ng=12 ad=11.4p as=12.9p pd=64.56u ps=75.16u ; trim bit, same time constant as the low-range switch (at most 140.55 Ohm at ss, -20 C, 1.08 V)
-xct1 trim1 out cap_cmim w=18.64u l=18.64u ; trim bit 1, 3.7% of cfix a step (0.5242 pF)
-xst2 trim2 tb2 vg vg sg13_lv_pmos w=115.000u l=0.130u ng=23 ad=22.6p as=22.6p pd=129u ps=129u ; trim bit, same time constant as the low-range switch (at most 70.27 Ohm at ss, -20 C, 1.08 V)
-xct2 trim2 out cap_cmim w=26.38u l=26.38u ; trim bit 2, 3.7% of cfix a step (1.048 pF)
-xst3 trim3 tb3 vg vg sg13_lv_pmos w=230.000u l=0.130u ng=46 ad=43.7p as=45.2p pd=247.5u ps=258.1u ; trim bit, same time constant as the low-range switch (at most 35.14 Ohm at ss, -20 C, 1.08 V)
-xct3 trim3 out cap_cmim w=37.34u l=37.34u ; trim bit 3, 3.7% of cfix a step (2.097 pF)
+* an idle unit's plate is held at vss by a long nmos on its switch's gate. left floating it
+* sits wherever leakage and the last range change put it, which forward-biases the switch's
+* junction and moves the corner until leakage restores it.
+xst0 trim0 tb0 vg vg sg13_lv_pmos w=50.000u l=0.130u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u ; trim bit, same time constant as the low-range switch (at most 167.56 Ohm at ss, -20 C, 1.08 V)
+xht0 trim0 tb0 vss vss sg13_lv_nmos w=0.300u l=5.000u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; holds the idle plate at vss, so that its switch's junction stays reverse-biased
+xct0 trim0 out cap_cmim w=15.86u l=15.86u ; trim bit 0, steps the bank by 6.09% of its code-0 value with its off switch (0.3798 pF)
+xst1 trim1 tb1 vg vg sg13_lv_pmos w=100.000u l=0.130u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u ; trim bit, same time constant as the low-range switch (at most 83.72 Ohm at ss, -20 C, 1.08 V)
+xht1 trim1 tb1 vss vss sg13_lv_nmos w=0.300u l=5.000u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; holds the idle plate at vss, so that its switch's junction stays reverse-biased
+xct1 trim1 out cap_cmim w=22.46u l=22.46u ; trim bit 1, steps the bank by 6.09% of its code-0 value with its off switch (0.7603 pF)
+xst2 trim2 tb2 vg vg sg13_lv_pmos w=195.000u l=0.130u ng=39 ad=37.8p as=37.8p pd=215.1u ps=215.1u ; trim bit, same time constant as the low-range switch (at most 41.90 Ohm at ss, -20 C, 1.08 V)
+xht2 trim2 tb2 vss vss sg13_lv_nmos w=0.300u l=5.000u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; holds the idle plate at vss, so that its switch's junction stays reverse-biased
+xct2 trim2 out cap_cmim w=31.77u l=31.77u ; trim bit 2, steps the bank by 6.09% of its code-0 value with its off switch (1.519 pF)
+xst3 trim3 tb3 vg vg sg13_lv_pmos w=385.000u l=0.130u ng=77 ad=73.9p as=73.9p pd=419.6u ps=419.6u ; trim bit, same time constant as the low-range switch (at most 20.95 Ohm at ss, -20 C, 1.08 V)
+xht3 trim3 tb3 vss vss sg13_lv_nmos w=0.300u l=5.000u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; holds the idle plate at vss, so that its switch's junction stays reverse-biased
+xct3 trim3 out cap_cmim w=44.95u l=44.95u ; trim bit 3, steps the bank by 6.09% of its code-0 value with its off switch (3.038 pF)
 
-* low-range unit, (k-1) cfix
+* low-range unit, (k-1) times the high-range bank
 xsl low lob vg vg sg13_lv_pmos w=2665.000u l=0.130u ng=533 ad=507.1p as=507.1p pd=2873u ps=2873u ; low-range unit, 3 Ohm (at most 3.00 Ohm at ss, -20 C, 1.08 V)
-xcl0 low out cap_cmim w=64.82u l=64.82u ; a quarter of (k-1) cfix, four in parallel, with the off switches' share (6.313 pF)
-xcl1 low out cap_cmim w=64.82u l=64.82u ; another quarter of the low-range unit
-xcl2 low out cap_cmim w=64.82u l=64.82u ; another quarter of the low-range unit
-xcl3 low out cap_cmim w=64.82u l=64.82u ; another quarter of the low-range unit
+xhl low lob vss vss sg13_lv_nmos w=0.300u l=5.000u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; holds the idle plate at vss, so that its switch's junction stays reverse-biased
+xcl0 low out cap_cmim w=60.12u l=60.12u ; a quarter of the low-range unit, which makes the bank k times that of the high range (5.431 pF)
+xcl1 low out cap_cmim w=60.12u l=60.12u ; another quarter of the low-range unit (5.431 pF)
+xcl2 low out cap_cmim w=60.12u l=60.12u ; another quarter of the low-range unit (5.431 pF)
+xcl3 low out cap_cmim w=60.12u l=60.12u ; another quarter of the low-range unit (5.431 pF)
 
 * low-range trim units
-xslt0 lowtrim0 ltb0 vg vg sg13_lv_pmos w=100.000u l=0.130u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u ; low-range trim bit, same time constant (at most 81.08 Ohm at ss, -20 C, 1.08 V)
-xclt0 lowtrim0 out cap_cmim w=24.56u l=24.56u ; low-range trim bit 0, (k-1) times its unit (0.9087 pF)
-xslt1 lowtrim1 ltb1 vg vg sg13_lv_pmos w=200.000u l=0.130u ng=40 ad=38p as=39.5p pd=215.2u ps=225.8u ; low-range trim bit, same time constant (at most 40.54 Ohm at ss, -20 C, 1.08 V)
-xclt1 lowtrim1 out cap_cmim w=34.75u l=34.75u ; low-range trim bit 1, (k-1) times its unit (1.817 pF)
-xslt2 lowtrim2 ltb2 vg vg sg13_lv_pmos w=395.000u l=0.130u ng=79 ad=75.8p as=75.8p pd=430.3u ps=430.3u ; low-range trim bit, same time constant (at most 20.27 Ohm at ss, -20 C, 1.08 V)
-xclt2 lowtrim2 out cap_cmim w=49.17u l=49.17u ; low-range trim bit 2, (k-1) times its unit (3.634 pF)
-xslt3 lowtrim3 ltb3 vg vg sg13_lv_pmos w=790.000u l=0.130u ng=158 ad=150.1p as=151.6p pd=850u ps=860.6u ; low-range trim bit, same time constant (at most 10.14 Ohm at ss, -20 C, 1.08 V)
-xclt3 lowtrim3 out cap_cmim w=69.56u l=69.56u ; low-range trim bit 3, (k-1) times its unit (7.269 pF)
+xslt0 lowtrim0 ltb0 vg vg sg13_lv_pmos w=170.000u l=0.130u ng=34 ad=32.3p as=33.8p pd=182.9u ps=193.5u ; low-range trim bit, same time constant (at most 48.32 Ohm at ss, -20 C, 1.08 V)
+xhlt0 lowtrim0 ltb0 vss vss sg13_lv_nmos w=0.300u l=5.000u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; holds the idle plate at vss, so that its switch's junction stays reverse-biased
+xclt0 lowtrim0 out cap_cmim w=29.58u l=29.58u ; low-range trim bit 0, (k-1) times its unit (1.317 pF)
+xslt1 lowtrim1 ltb1 vg vg sg13_lv_pmos w=335.000u l=0.130u ng=67 ad=64.4p as=64.4p pd=365.8u ps=365.8u ; low-range trim bit, same time constant (at most 24.15 Ohm at ss, -20 C, 1.08 V)
+xhlt1 lowtrim1 ltb1 vss vss sg13_lv_nmos w=0.300u l=5.000u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; holds the idle plate at vss, so that its switch's junction stays reverse-biased
+xclt1 lowtrim1 out cap_cmim w=41.86u l=41.86u ; low-range trim bit 1, (k-1) times its unit (2.635 pF)
+xslt2 lowtrim2 ltb2 vg vg sg13_lv_pmos w=665.000u l=0.130u ng=133 ad=127.1p as=127.1p pd=720.8u ps=720.8u ; low-range trim bit, same time constant (at most 12.08 Ohm at ss, -20 C, 1.08 V)
+xhlt2 lowtrim2 ltb2 vss vss sg13_lv_nmos w=0.300u l=5.000u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; holds the idle plate at vss, so that its switch's junction stays reverse-biased
+xclt2 lowtrim2 out cap_cmim w=59.21u l=59.21u ; low-range trim bit 2, (k-1) times its unit (5.268 pF)
+xslt3 lowtrim3 ltb3 vg vg sg13_lv_pmos w=1325.000u l=0.130u ng=265 ad=252.5p as=252.5p pd=1431u ps=1431u ; low-range trim bit, same time constant (at most 6.04 Ohm at ss, -20 C, 1.08 V)
+xhlt3 lowtrim3 ltb3 vss vss sg13_lv_nmos w=0.300u l=5.000u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; holds the idle plate at vss, so that its switch's junction stays reverse-biased
+xclt3 lowtrim3 out cap_cmim w=83.74u l=83.74u ; low-range trim bit 3, (k-1) times its unit (10.53 pF)
 
 .include wires/cbank.sp
 .ends nicbuf_cbank

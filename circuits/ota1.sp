@@ -13,7 +13,9 @@ xm1n firstn inn tail vss sg13_lv_nmos w=356.400u l=0.500u ng=72 ad=67.72p as=69.
 xmlp firstp firstcm vdd vdd sg13_lv_pmos w=435.600u l=1.000u ng=88 ad=82.76p as=84.25p pd=469u ps=479.5u ; 1 um long for flicker
 xmln firstn firstcm vdd vdd sg13_lv_pmos w=435.600u l=1.000u ng=88 ad=82.76p as=84.25p pd=469u ps=479.5u ; 1 um long for flicker
 * the cross-coupled pair must stay well below the rest of the first-stage conductance,
-* or the first stage latches. its share is a width ratio to mlp, so it holds over corners.
+* or the first stage latches. its share is its gm over the drains' gds at the operating
+* point, and the width ratio only ties that gm to mlp's while the gds follows vds,
+* temperature and process, so the share moves between about 0.5 and 0.7 over the corners.
 xmxp firstp firstn vdd vdd sg13_lv_pmos w=32.830u l=1.000u ng=7 ad=6.941p as=6.941p pd=40.48u ps=40.48u ; cancels 0.6 of the conductance
 xmxn firstn firstp vdd vdd sg13_lv_pmos w=32.830u l=1.000u ng=7 ad=6.941p as=6.941p pd=40.48u ps=40.48u ; cancels 0.6 of the conductance
 xrsensep firstp firstcm vss rppd w=0.50u l=58.29u b=0 ; common-mode sense

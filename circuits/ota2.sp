@@ -13,7 +13,9 @@ xm1n firstn inn tail vss sg13_lv_nmos w=131.490u l=1.000u ng=27 ad=25.71p as=25.
 xmlp firstp firstcm vdd vdd sg13_lv_pmos w=94.050u l=0.250u ng=19 ad=18.61p as=18.61p pd=106.5u ps=106.5u ; same length as mop
 xmln firstn firstcm vdd vdd sg13_lv_pmos w=94.050u l=0.250u ng=19 ad=18.61p as=18.61p pd=106.5u ps=106.5u ; same length as mon
 * the cross-coupled pair must stay well below the rest of the first-stage conductance,
-* or the first stage latches. its share is a width ratio to mlp, so it holds over corners.
+* or the first stage latches. its share is its gm over the drains' gds at the operating
+* point, and the width ratio only ties that gm to mlp's while the gds follows vds,
+* temperature and process, so the share moves between about 0.5 and 0.7 over the corners.
 xmxp firstp firstn vdd vdd sg13_lv_pmos w=5.480u l=0.250u ng=2 ad=1.041p as=1.863p pd=6.24u ps=12.32u ; cancels 0.65 of the conductance
 xmxn firstn firstp vdd vdd sg13_lv_pmos w=5.480u l=0.250u ng=2 ad=1.041p as=1.863p pd=6.24u ps=12.32u ; cancels 0.65 of the conductance
 xrsensep firstp firstcm vss rppd w=0.50u l=58.29u b=0 ; common-mode sense

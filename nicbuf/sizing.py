@@ -133,14 +133,21 @@ R3 = 1000.0 * 10 ** (R3_LOSS_DB / 20)
 R2 = 1000.0
 R4 = 2000.0
 RCM = 2000.0
-TRIM_STEP = 0.037
-TRIM_CODE_TYPICAL = 6
 C_TRIMMED = 1 / (2 * math.pi * F0 * math.sqrt(1000.0 * R4))
-C_FIXED = C_TRIMMED / (1 + TRIM_STEP * TRIM_CODE_TYPICAL)
-C_UNIT = TRIM_STEP * C_FIXED
-# off switches put their drain junctions in series with the idle units; seen at code 6 with ideal amplifiers
-C_OFF_HIGH = 1.18e-12
-C_OFF_LOW = 0.49e-12
+# the capacitance that 13 MHz takes ranges from 0.75 to 1.31 of c_trimmed over the process corners
+# and passive crossings, margin included. codes 1 and 14 reach those ends, which leaves a code at each end
+TRIM_REACH = (0.75, 1.31)
+TRIM_SPARE = 1
+_REACH_RATIO = TRIM_REACH[1] / TRIM_REACH[0]
+TRIM_STEP = (_REACH_RATIO - 1) / (15 - TRIM_SPARE * (1 + _REACH_RATIO))
+C_BOTTOM = TRIM_REACH[0] * C_TRIMMED / (1 + TRIM_SPARE * TRIM_STEP)
+C_STEP = TRIM_STEP * C_BOTTOM
+# an off switch leaves its drain capacitance to vg in series with its idle unit. per metre of width,
+# fitted to the bank at every code in both ranges at tt with the plate held at vss
+SWITCH_OFF_CAP = 0.145e-15 / 1e-6
+# r2's off range switch puts its junction, at zero bias, across c1 in the high range only, and half of
+# it counts in each bank. the figure is the same fit with the plate tied to out at vg's level
+JUNCTION_ZERO_BIAS = 0.19e-15 / 1e-6
 
 # ohm um of a 0.13 um pmos switch from gmid/switch.sp, at the vg end (2vdd/3) and at the vdd end
 SWITCH_VG_SLOW = 75.85 * 100
@@ -170,21 +177,79 @@ def size_rnet():
     return parts
 
 
+def _series(first, second):
+    return first * second / (first + second)
+
+
+def _off(unit, width):
+    return _series(unit, SWITCH_OFF_CAP * width)
+
+
+def cbank_design():
+    """The bank's capacitors and switches, solved so that each bit steps the bank, off switch included, by its share of C_STEP."""
+    big = 3.0
+    tau = big * (K - 1) * C_BOTTOM
+    units, low_units = [], []
+    for bit in range(4):
+        step = C_STEP * 2 ** bit
+        unit = step
+        for _ in range(30):
+            width = switch("", tau / unit, False, "").width
+            unit = step + _off(unit, width)
+        units.append(cmim(f"ct{bit}", unit, f"trim bit {bit}, steps the bank by {TRIM_STEP:.2%} of its code-0 value with its off switch"))
+        low_units.append(cmim(f"clt{bit}", (K - 1) * unit, f"low-range trim bit {bit}, (k-1) times its unit"))
+    unit_values = [cmim_value(part.side) for part in units]
+    low_values = [cmim_value(part.side) for part in low_units]
+    trim_switches = [switch(f"st{bit}", tau / value, False, "trim bit, same time constant as the low-range switch") for bit, value in enumerate(unit_values)]
+    low_switches = [switch(f"slt{bit}", tau / value, False, "low-range trim bit, same time constant") for bit, value in enumerate(low_values)]
+    range_switch = switch("sl", big, False, "low-range unit, 3 Ohm")
+
+    trim_off = sum(_off(value, part.width) for value, part in zip(unit_values, trim_switches))
+    low_trim_off = sum(_off(value, part.width) for value, part in zip(low_values, low_switches))
+    r2_switch = next(part for part in size_rnet() if part.name == "sr2")
+    r2_junction = JUNCTION_ZERO_BIAS * r2_switch.width / 2
+    range_unit = (K - 1) * C_BOTTOM
+    for _ in range(30):
+        fixed_part = C_BOTTOM - r2_junction - trim_off - low_trim_off - _off(range_unit, range_switch.width)
+        range_unit = K * C_BOTTOM - fixed_part - trim_off - low_trim_off
+    return {
+        "fixed": cmim("cfix", fixed_part, f"code 1 gives {TRIM_REACH[0]:g} of the 13 MHz value, off switches and half of r2's included"),
+        "units": units, "low_units": low_units,
+        "range": cmim("cl", range_unit / 4, "a quarter of the low-range unit, which makes the bank k times that of the high range"),
+        "trim_switches": trim_switches, "low_switches": low_switches, "range_switch": range_switch,
+        "r2_switch": r2_switch,
+    }
+
+
+def hold(name, reason):
+    return fixed(name, "sg13_lv_nmos", 0.3e-6, 5e-6, 1, reason)
+
+
+def trim_banks():
+    """{range: (fixed, on, off)}: the bank as drawn, where each bit adds on when set and off through its off switch when clear."""
+    design = cbank_design()
+    units = [cmim_value(part.side) for part in design["units"]]
+    low_units = [cmim_value(part.side) for part in design["low_units"]]
+    fixed_part = cmim_value(design["fixed"].side)
+    range_unit = 4 * cmim_value(design["range"].side)
+    trim_off = [_off(value, part.width) for value, part in zip(units, design["trim_switches"])]
+    low_off = [_off(value, part.width) for value, part in zip(low_units, design["low_switches"])]
+    r2_junction = JUNCTION_ZERO_BIAS * design["r2_switch"].width / 2
+    high_fixed = fixed_part + _off(range_unit, design["range_switch"].width) + sum(low_off) + r2_junction
+    return {
+        "high": (high_fixed, tuple(units), tuple(trim_off)),
+        "low": (fixed_part + range_unit, tuple(a + b for a, b in zip(units, low_units)), tuple(a + b for a, b in zip(trim_off, low_off))),
+    }
+
+
 @block
 def size_cbank():
-    parts = [cmim("cfix", C_FIXED - C_OFF_HIGH, f"13 MHz at code {TRIM_CODE_TYPICAL}, where the typical corner trims, less the off switches")]
+    design = cbank_design()
+    parts = [design["fixed"], *design["units"], design["range"], *design["low_units"], design["range_switch"]]
+    plate = "holds the idle plate at vss, so that its switch's junction stays reverse-biased"
+    parts.append(hold("hl", plate))
     for bit in range(4):
-        parts.append(cmim(f"ct{bit}", C_UNIT * 2 ** bit, f"trim bit {bit}, {TRIM_STEP:.1%} of cfix a step"))
-    range_unit = ((K - 1) * C_FIXED + C_OFF_HIGH - C_OFF_LOW) / 4
-    parts.append(cmim("cl", range_unit, "a quarter of (k-1) cfix, four in parallel, with the off switches' share"))
-    for bit in range(4):
-        parts.append(cmim(f"clt{bit}", (K - 1) * C_UNIT * 2 ** bit, f"low-range trim bit {bit}, (k-1) times its unit"))
-    big = 3.0
-    tau = big * (K - 1) * C_FIXED
-    parts.append(switch("sl", big, False, "low-range unit, 3 Ohm"))
-    for bit in range(4):
-        parts.append(switch(f"st{bit}", tau / (C_UNIT * 2 ** bit), False, "trim bit, same time constant as the low-range switch"))
-        parts.append(switch(f"slt{bit}", tau / ((K - 1) * C_UNIT * 2 ** bit), False, "low-range trim bit, same time constant"))
+        parts += [design["trim_switches"][bit], hold(f"ht{bit}", plate), design["low_switches"][bit], hold(f"hlt{bit}", plate)]
     return parts
 
 

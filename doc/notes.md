@@ -60,6 +60,16 @@ Each design failure met while building nicbuf, with its cause and fix. The block
 
 **Switches slightly over their resistance at slow.** Sized at exactly 2 % of their units for vg at 2vdd/3, the switches measured 2.07 % (r3) and 2.09 % (r4) in the channel at slow (bench oppoint), because vg sits a little lower there. They are sized 5 % below the limit now.
 
+**Bank short of the passive crossings.** At ss with bcs passives the low range trimmed to code 15, the end of the bank, and reached only 12.371 MHz at 85 C and 1.08 V (bench trim, ss_bcs_cold). With steps of 3.7 % the bank covered mid-code corners from about 10.0 to 15.6 MHz, while the process corners and the passive crossings need about 9.5 to 16.5 MHz with some margin. The step is now 6.09 % of the bank at code 0, so that codes 1 and 14 reach 0.75 and 1.31 of the 13 MHz capacitance. The worst half step among codes 1 to 14 is 2.8 %, at code 1. The trim bench now picks codes 3, 7 and 12 at slow, tt and fast, and 12 and 3 at the two passive crossings, in both ranges.
+
+**Bank off its 1/C law at the ends.** The channel's corner falls faster than 1/C(code). In AC sweeps over the codes at tt (a scratch deck), the 1/C prediction from code 8 missed code 15 of the previous bank by 1.2 % in the low range, and the ends of the present bank by up to 2.9 % (high range) and 3.4 % (low range). The amplifiers' excess phase lifts the corner by about 1 + f/F, with F fitted at tt to 190 MHz in the high range and 150 MHz in the low range. The trim routine now uses that lift and the bank as drawn, off switches included. In the low range F stayed within 148 to 154 MHz at the other corners, in the high range it ranged from 133 MHz (ff, wcs passives) to 252 MHz (ss, bcs passives). The trim bench prints the corner at the chosen code next to the prediction, and they differ by at most 0.36 % (high range, ss_bcs_cold).
+
+**Off switches of the bank fitted per micrometre.** The bank alone was simulated at 13 MHz at every code in both ranges (a scratch deck, vg at 2vdd/3). An off switch in series with its idle unit fits C = cu x cs / (cu + cs) with cs = 0.145 fF per micrometre of switch width at tt, within 0.04 % at every code (0.157 fF/um at ss and 0.134 fF/um at ff). sizing.py solves the units and cfix with that figure. r2's off range switch puts its junction across c1 in the high range, so half of it is counted in the high-range bank, and the low-range unit makes the low-range bank k times that sum.
+
+**Floating plates of idle units.** The plate between an off switch and its unit had no DC path but leakage. In a transient of a range change at tt (a scratch deck) it sat 0.15 V above vg at rest, so the switch's junction was forward-biased, rose to 0.26 V above vg on the change, and after a return to the high range the low-range unit's plate stayed 60 to 90 mV lower for the rest of the run (18 us). The corner then depends on the history of the range pin. Each idle plate is now held at vss by a 0.3 um by 5 um NMOS on its switch's gate. In the same transient, in both directions at tt and at slow and fast, the junctions sit 0.71 to 0.90 V in reverse at rest, reach at most 78 mV forward for a few tens of ns while a switch opens, and every plate is back at its level at the end. The channel's nodes settle within 0.15 us of a change at tt (0.11 us with floating plates) and 0.2 us at slow, because selecting a unit now moves its plate from vss to vg. The price is drift in the high range, where the low-range units' 5.2 mm of off switch hang on held junctions whose capacitance rises with temperature. At ss with bcs passives and code 8, the high range's corner spans 2.4 % over the supply and temperature extremes, against 0.9 % with the plates floating.
+
+**Low range drifts with OTA1.** At a held code the low range moved 3.8 % over supply and temperature against 2.4 % in the high range (scratch runs at ss with bcs passives, code 8). From -20 to 85 C at 1.08 V it fell 2.6 %, and only 0.8 % with OTA1's devices kept at -20 C (trise). From 1.08 to 1.32 V at -20 C it rose 1.15 %, and fell 0.9 % with OTA1 alone on a fixed 1.2 V supply. Keeping OTA2, the range network or the bank at -20 C instead moved the temperature term by 0.5 % or less, OTA2 on a fixed supply moved the supply term by 0.07 %, and range switches four times wider (with the previous bank) left the temperature term unchanged. In the low range OTA1's 0.7 mA output stage drives r2/k and r4/k (about 150 Ohm a side) and k c1, and with its gm of about 9.5 mS its gain into that load is near one, so the loop gain at f0 follows that gm with supply and temperature. A scratch copy with OTA1's output devices doubled cut the low range's span from 3.8 % to 2.4 % at the same point. circuits/ota1.sp is not changed here, so the drift stays, and the trimmed corners still hold at every corner and crossing run (bench trim).
+
 ## Whole channel
 
 **Operating point lost in the low range at slow.** ngspice's Newton iteration failed there, gmin and source stepping failed too, and the transient fallback stopped before the level shift's 14.6 us time constant had settled. The state it returned had mcg's gate at 1.03 V, 50 mV below vdd, and the zt bench read 0.72 dB of buffer loss instead of 0.08 dB while still inside the limits. With `itl1=1000` the operating point converges directly, and signoff's option line carries it for every bench.
