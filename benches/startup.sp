@@ -8,17 +8,21 @@
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn)
+save v(outp) v(outn) v(inp) v(inn) v(xdut.xcb.shift_p) v(xdut.xcb.shift_n)
 tran 10n 150u 0 50n uic
 let outp = v(outp)
 let outn = v(outn)
-wrdata startup_high.dat outp outn
+let shiftp = v(xdut.xcb.shift_p) - v(inp)
+let shiftn = v(xdut.xcb.shift_n) - v(inn)
+wrdata startup_high.dat outp outn shiftp shiftn
 alterparam high=0
 reset
-save v(outp) v(outn)
+save v(outp) v(outn) v(inp) v(inn) v(xdut.xcb.shift_p) v(xdut.xcb.shift_n)
 tran 10n 150u 0 50n uic
 let outp = v(outp)
 let outn = v(outn)
-wrdata startup_low.dat outp outn
+let shiftp = v(xdut.xcb.shift_p) - v(inp)
+let shiftn = v(xdut.xcb.shift_n) - v(inn)
+wrdata startup_low.dat outp outn shiftp shiftn
 .endc
 .end

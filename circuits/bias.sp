@@ -2,29 +2,33 @@
 .include wires/bias.sp
 
 * cascoded master
-xrcas ibias gate vss rppd w=1.00u l=96.76u b=0 ; 25 kohm, cascode gate 0.25 v above the master gate
-xmrefc gate ibias source vss sg13_lv_nmos w=5.200u l=0.500u ng=2 ad=0.988p as=1.768p pd=5.96u ps=11.76u ; gm/id 18, low vgs
-xmref source gate vss vss sg13_lv_nmos w=8.560u l=2.000u ng=2 ad=1.626p as=2.91p pd=9.32u ps=18.48u ; 10 ua at gm/id 14, 2 um long
+* mrefd takes a fifth of ibias through rcas, and that drop puts mref's drain about 0.1 v above
+* its vdsat. the cascode is diode-connected, so its headroom no longer comes out of mref's vgs,
+* which fell short at fast
+xmrefc ibias ibias source vss sg13_lv_nmos w=5.960u l=0.500u ng=4 ad=1.132p as=1.579p pd=7.48u ps=11.06u ; 4 x 2 ua at gm/id 20
+xmref source gate vss vss sg13_lv_nmos w=7.600u l=1.000u ng=4 ad=1.444p as=2.014p pd=9.12u ps=13.52u ; 4 x 2 ua at gm/id 18
+xmrefd gate gate vss vss sg13_lv_nmos w=1.900u l=1.000u ng=1 ad=0.646p as=0.646p pd=4.48u ps=4.48u ; one mref finger
+xrcas ibias gate vss rppd w=1.00u l=135.21u b=3 ; 140 kohm
 
 * power-down
-* with en low the bench current still flows, through rcas and mdis, so ibias stays near 0.25 v
-xmdis gate enb vss vss sg13_lv_nmos w=2.000u l=0.130u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 20 mv at 10 ua
+* with en low the bench current flows through mdis, so ibias stays near 20 mv and every output is off
+xmdis ibias enb vss vss sg13_lv_nmos w=2.000u l=0.130u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 20 mv at 10 ua
 
 * cb output
-xmccb ib_cb ibias tail_cb vss sg13_lv_nmos w=10.400u l=0.500u ng=4 ad=1.976p as=2.756p pd=11.92u ps=17.72u ; 2 x mrefc
-xmcb tail_cb gate vss vss sg13_lv_nmos w=17.120u l=2.000u ng=4 ad=3.253p as=4.537p pd=18.64u ps=27.8u ; 2 x mref, 20 ua
+xmccb ib_cb ibias tail_cb vss sg13_lv_nmos w=14.900u l=0.500u ng=10 ad=2.831p as=3.278p pd=18.7u ps=22.28u ; 10 mrefc fingers
+xmcb tail_cb gate vss vss sg13_lv_nmos w=19.000u l=1.000u ng=10 ad=3.61p as=4.18p pd=22.8u ps=27.2u ; 10 mref fingers, 20 ua
 
 * ota1 output
-xmcota1 ib_ota1 ibias tail_ota1 vss sg13_lv_nmos w=10.400u l=0.500u ng=4 ad=1.976p as=2.756p pd=11.92u ps=17.72u ; 2 x mrefc
-xmota1 tail_ota1 gate vss vss sg13_lv_nmos w=17.120u l=2.000u ng=4 ad=3.253p as=4.537p pd=18.64u ps=27.8u ; 2 x mref, 20 ua
+xmcota1 ib_ota1 ibias tail_ota1 vss sg13_lv_nmos w=14.900u l=0.500u ng=10 ad=2.831p as=3.278p pd=18.7u ps=22.28u ; 10 mrefc fingers
+xmota1 tail_ota1 gate vss vss sg13_lv_nmos w=19.000u l=1.000u ng=10 ad=3.61p as=4.18p pd=22.8u ps=27.2u ; 10 mref fingers, 20 ua
 
 * ota2 output
-xmcota2 ib_ota2 ibias tail_ota2 vss sg13_lv_nmos w=10.400u l=0.500u ng=4 ad=1.976p as=2.756p pd=11.92u ps=17.72u ; 2 x mrefc
-xmota2 tail_ota2 gate vss vss sg13_lv_nmos w=17.120u l=2.000u ng=4 ad=3.253p as=4.537p pd=18.64u ps=27.8u ; 2 x mref, 20 ua
+xmcota2 ib_ota2 ibias tail_ota2 vss sg13_lv_nmos w=14.900u l=0.500u ng=10 ad=2.831p as=3.278p pd=18.7u ps=22.28u ; 10 mrefc fingers
+xmota2 tail_ota2 gate vss vss sg13_lv_nmos w=19.000u l=1.000u ng=10 ad=3.61p as=4.18p pd=22.8u ps=27.2u ; 10 mref fingers, 20 ua
 
 * dcoc output
-xmcdcoc ib_dcoc ibias tail_dcoc vss sg13_lv_nmos w=10.400u l=0.500u ng=4 ad=1.976p as=2.756p pd=11.92u ps=17.72u ; 2 x mrefc
-xmdcoc tail_dcoc gate vss vss sg13_lv_nmos w=17.120u l=2.000u ng=4 ad=3.253p as=4.537p pd=18.64u ps=27.8u ; 2 x mref, 20 ua
+xmcdcoc ib_dcoc ibias tail_dcoc vss sg13_lv_nmos w=14.900u l=0.500u ng=10 ad=2.831p as=3.278p pd=18.7u ps=22.28u ; 10 mrefc fingers
+xmdcoc tail_dcoc gate vss vss sg13_lv_nmos w=19.000u l=1.000u ng=10 ad=3.61p as=4.18p pd=22.8u ps=27.2u ; 10 mref fingers, 20 ua
 
 * common-mode references
 xmdivsw top enb vdd vdd sg13_lv_pmos w=10.000u l=0.130u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; under 0.1 % of the divider

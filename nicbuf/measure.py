@@ -165,6 +165,29 @@ def settle_time(time, values, targets, bands, start=0.0):
     return float(time[np.nonzero(outside)[0][-1] + 1])
 
 
+def settled_value(time, value, tail=0.1, flat=5e-3):
+    """The mean of the last tail share of the run, which must stay within flat of it."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2 or not np.all(np.isfinite(value)):
+        raise MeasureError("a waveform does not match the time or is not finite")
+    last = time >= time[-1] - tail * (time[-1] - time[0])
+    level = float(np.mean(value[last]))
+    if np.max(np.abs(value[last] - level)) > flat:
+        raise MeasureError(f"a waveform still moves by more than {flat * 1e3:g} mV over the last {tail:.0%} of the run")
+    return level
+
+
+def startup_times(time, outp, outn, shifts, supply, enable_at, shift_band=50e-3):
+    """Settling after enable of the outputs (common mode and difference) and of each level shift, in s."""
+    common, difference = (np.asarray(outp) + np.asarray(outn)) / 2, np.asarray(outp) - np.asarray(outn)
+    outputs = settle_time(time, [common, difference], [supply / 2, 0.0], [30e-3, 20e-3], enable_at) - enable_at
+    if not shifts:
+        raise MeasureError("the level shifts are missing")
+    levels = [settled_value(time, shift) for shift in shifts]
+    shift = settle_time(time, shifts, levels, [shift_band] * len(shifts), enable_at) - enable_at
+    return outputs, shift
+
+
 def worst(values, sense):
     """The worst of several figures: the lowest for sense 'min', the highest for 'max'."""
     values = list(values)
@@ -226,10 +249,14 @@ def command_zin(path):
 def command_startup(paths, supply, enable_at):
     for path in paths:
         data = read_wrdata(path)
-        time = data["time"].real
-        common, difference = (data["outp"].real + data["outn"].real) / 2, data["outp"].real - data["outn"].real
-        settled = settle_time(time, [common, difference], [supply / 2, 0.0], [30e-3, 20e-3], enable_at)
-        print(f"settle_us = {(settled - enable_at) * 1e6:.3f}")
+        missing = [name for name in ("time", "outp", "outn", "shiftp", "shiftn") if name not in data]
+        if missing:
+            raise MeasureError(f"{path} lacks {', '.join(missing)}")
+        outputs, shift = startup_times(data["time"].real, data["outp"].real, data["outn"].real,
+                                       [data["shiftp"].real, data["shiftn"].real], supply, enable_at)
+        print(f"output_settle_us = {outputs * 1e6:.3f}")
+        print(f"shift_settle_us = {shift * 1e6:.3f}")
+        print(f"settle_us = {worst([outputs, shift], 'max') * 1e6:.3f}")
 
 
 def f3db_of(path):

@@ -70,9 +70,10 @@ class Resistor:
     width: float
     length: float
     reason: str
+    bends: int = 0
 
     def parameters(self):
-        return f"w={self.width * 1e6:.2f}u l={self.length * 1e6:.2f}u b=0"
+        return f"w={self.width * 1e6:.2f}u l={self.length * 1e6:.2f}u b={self.bends}"
 
     def __str__(self):
         return f"{self.name:<10} {'rppd':<13} {self.parameters():<80} {self.reason}"
@@ -106,6 +107,29 @@ def rppd_value(width, length):
 def rppd(name, ohms, width, reason):
     length = snap((ohms - RPPD_HEADS / width) * (width + RPPD_WIDTH_GROWTH) / RPPD_SHEET)
     return Resistor(name, width, length, f"{reason} ({rppd_value(width, length):.1f} Ohm)")
+
+
+# the kit's rppd model in full: each bend adds 2 (w + 6 nm)/1.85 + 0.18 um of length, and the
+# width grows by 12 nm, so legs of one length give the same ratio whatever the sheet resistance
+RPPD_MODEL_SHEET = 260.0
+RPPD_MODEL_GROWTH = 12e-9
+
+
+def rppd_bend(width):
+    return 2 / 1.85 * (width + 6e-9) + 0.18e-6
+
+
+def rppd_bent_value(width, leg, bends):
+    length = (bends + 1) * leg + bends * rppd_bend(width)
+    return RPPD_MODEL_SHEET * length / (width + RPPD_MODEL_GROWTH) + RPPD_HEADS / width
+
+
+def rppd_bent(name, ohms, width, legs, reason):
+    """An rppd drawn as legs of one length, as the PCell draws it with b = legs - 1."""
+    bends = legs - 1
+    length = (ohms - RPPD_HEADS / width) * (width + RPPD_MODEL_GROWTH) / RPPD_MODEL_SHEET
+    leg = snap((length - bends * rppd_bend(width)) / legs)
+    return Resistor(name, width, leg, f"{reason} ({rppd_bent_value(width, leg, bends):.1f} Ohm)", bends)
 
 
 def cmim_value(side):
@@ -264,54 +288,98 @@ def size_cb():
     nmos, pmos = "sg13_lv_nmos", "sg13_lv_pmos"
     um = 1e-6
 
-    # mirror units of 20 uA, repeated as fingers so that every ratio is a finger count
-    pdiode = mos("mdiode", pmos, 20e-6, 6, 2 * um, "diode on ib, 2 um long for low flicker")
-    ndiode = mos("mndiode", nmos, 20e-6, 8, 4 * um, "nmos master, 4 um long for low flicker and output resistance", most_finger=4.1e-6)
+    # every source and sink is a count of one 10 uA finger, so the servo's copies are single fingers
+    source_finger = mos("source", pmos, 10e-6, 7, 2 * um, "", most_finger=10 * um)
+    sink_finger = mos("sink", nmos, 10e-6, 8, 4 * um, "", most_finger=10 * um)
+    source_vdsat = at_gm_id(pmos, 2 * um, 7).vdsat
+    sink_vdsat = at_gm_id(nmos, 4 * um, 8).vdsat
 
-    def pcopy(name, units, reason):
-        return fixed(name, pmos, pdiode.width * units, pdiode.length, round(pdiode.fingers * units),
-                     f"{reason} ({units:g} x mdiode, gm/ID 6, vdsat 275 mV)")
+    def source(name, fingers, reason):
+        return fixed(name, pmos, source_finger.width * fingers, source_finger.length, fingers,
+                     f"{reason} ({fingers} x 10 uA, gm/ID 7, vdsat {source_vdsat * 1e3:.0f} mV)")
 
-    def ncopy(name, units, reason):
-        return fixed(name, nmos, ndiode.width * units, ndiode.length, round(ndiode.fingers * units),
-                     f"{reason} ({units:g} x mndiode, gm/ID 8, vdsat 225 mV)")
+    def sink(name, fingers, reason):
+        return fixed(name, nmos, sink_finger.width * fingers, sink_finger.length, fingers,
+                     f"{reason} ({fingers} x 10 uA, gm/ID 8, vdsat {sink_vdsat * 1e3:.0f} mV)")
 
+    mdiode = mos("mdiode", pmos, 20e-6, 10, 1 * um, "diode on ib, low vsg leaves the bias output its headroom")
+    mcg = mos("mcg", nmos, 600e-6, 15.7, 0.13 * um, "common gate, 9 mS for zin, shortest channel so that its gate adds little to the loop")
+    sense_cg = mcg.width / mcg.fingers * 10e-6 / (600e-6 / mcg.fingers)
     shift = "level-shift source, 0.4 uA at a low gm so that its noise on the shift capacitor stays small"
+    servo = "servo pair, 3 uA each, holds sense at vcm within 20 mV"
+    servo_load = "servo load, low vsg leaves the pair its vds at 1.08 V"
+    rshift = 960e3
     return [
-        pdiode,
-        pcopy("mfeed", 1, "feeds mndiode"),
-        pcopy("msource", 30, "600 uA into outp, vdd/3 of headroom"),
-        ndiode,
-        ncopy("msink", 30, "600 uA out of inp"),
-        ncopy("mfbsink", 6.5, "load of mfb"),
-        ncopy("menable", 0.5, "switch that opens the replica branch without ib"),
-        mos("mcg", nmos, 600e-6, 15.7, 0.13 * um, "common gate, 9 mS for zin, shortest channel so that its gate adds little to the loop"),
+        mdiode,
+        fixed("mfeed", pmos, mdiode.width, mdiode.length, mdiode.fingers, "feeds mndiode, copy of mdiode"),
+        sink("mndiode", 2, "nmos master, 4 um long for low flicker and output resistance"),
+        sink("mtie", 2, "copy of mndiode into the source master"),
+        source("mpmaster", 2, "source master, diode"),
+        source("msource", 60, "600 uA into outp, gm/ID 7 keeps 80 mV above vdsat at 1.08 V and 85 C"),
+        sink("msink", 60, "600 uA out of inp"),
+        sink("mfbsink", 13, "load of mfb"),
+        sink("menable", 1, "switch that opens the replica branch without ib"),
+        mcg,
         mos("mfb", pmos, 140e-6, 18, 0.25 * um, "feedback stage, 0.25 um keeps its ft well above the 0.75 GHz crossover, width for flicker"),
+        source("msensesource", 1, "servo copy of a source finger, drain held at vcm"),
+        fixed("msensecg", nmos, 2.4 * um, mcg.length, 1,
+              f"servo copy of mcg at 10 uA, {sense_cg * 1e6:.2f} um widened to 2.4 um for the narrow-width threshold, so that sense_p sits at x"),
+        sink("msensesink", 1, "servo copy of a sink finger"),
+        mos("mservotail", nmos, 6e-6, 8, 4 * um, "servo tail", most_finger=0.9 * um),
+        mos("mservop", nmos, 3e-6, 20, 1 * um, servo),
+        mos("mservoupd", pmos, 3e-6, 20, 1 * um, servo_load),
+        mos("mservomirror", nmos, 3e-6, 12, 2 * um, "servo mirror into pbias"),
         fixed("mshift", pmos, 0.6 * um, 4 * um, 1, shift),
         fixed("mreplica", pmos, 2.4 * um, 4 * um, 4, "four copies of mshift, vdd - vsg tracks the corner"),
-        rppd("rshift", 975e3, 0.5 * um, "shift of about 0.38 V at 0.4 uA, high value for low noise"),
-        rppd("rreplica", 390e3, 0.5 * um, "replica current (vdd - vsg)/r, so the shift is 0.6 of vdd - vsg"),
+        fixed("mfast", pmos, 12 * um, 4 * um, 20, "twenty copies of mshift, on while the start-up pulse lasts"),
+        fixed("mfastsw", nmos, 4 * um, 0.13 * um, 2, "connects rfast to x, 0.36 to 0.60 kOhm over the corners"),
+        fixed("mfastpassp", pmos, 1 * um, 0.13 * um, 1, "passes replica to the fast sources, carries no dc"),
+        fixed("mfastpassn", nmos, 1 * um, 0.13 * um, 1, "beside mfastpassp, which alone is off at ss and -20 C with replica at 0.47 V"),
+        fixed("mfastoff", pmos, 1 * um, 0.13 * um, 1, "holds the fast sources off"),
+        fixed("mtimer", nmos, 0.3 * um, 8 * um, 1, "discharges ctimer with about 0.3 uA, 3.5 to 6.5 us of pulse"),
+        fixed("mtimerreset", pmos, 0.3 * um, 0.13 * um, 1, "holds ctimer at vdd while en is low"),
+        fixed("mexpiredp", pmos, 0.3 * um, 1 * um, 1, "first inverter, long so that the slow edge draws little current"),
+        fixed("mexpiredn", nmos, 0.3 * um, 1 * um, 1, "first inverter"),
+        fixed("mfastonp", pmos, 0.6 * um, 0.5 * um, 1, "inverters after the first, edges of a few ns"),
+        fixed("mfastonn", nmos, 0.3 * um, 0.5 * um, 1, "inverters after the first"),
+        rppd_bent("rshift", rshift, 0.5 * um, 40, "shift of about 0.38 V at 0.4 uA, high value for low noise"),
+        rppd_bent("rreplica", 390e3, 0.5 * um, 16, "replica current (vdd - vsg)/r, so the shift is 0.6 of vdd - vsg"),
+        rppd_bent("rfast", rshift / 20 - 460, 0.5 * um, 2, "rshift over 20 less the switch's 0.46 kOhm at tt, same drop at 21 times the current"),
         cmim("cshift", 5e-12, "three a side across rshift, 15 pF puts the shift noise corner at 11 kHz"),
         cmim("ccomp", 110e-15, "gate of mcg to vss, sets 55 degrees of phase margin"),
+        cmim("cservo", 8e-12, "sense to vss, dominant pole of the servo, about 0.9 MHz of crossover"),
+        cmim("ctimer", 2.4e-12, "start-up pulse of about 4.7 us at tt"),
     ]
 
 
 @block
 def size_bias():
-    nmos, pmos = "sg13_lv_nmos", "sg13_lv_pmos"
+    nmos = "sg13_lv_nmos"
     um = 1e-6
 
-    master = mos("mref", nmos, 10e-6, 14, 2 * um, "master on ibias, 2 um long so that the outputs track it")
-    cascode = mos("mrefc", nmos, 10e-6, 18, 0.5 * um, "cascode of the master, low vgs")
+    # 2 uA fingers, so that mrefd, mref and the outputs are finger counts of one device
+    finger = mos("mref", nmos, 2e-6, 18, 1 * um, "")
+    cascode = mos("mrefc", nmos, 2e-6, 20, 0.5 * um, "")
+    finger_vdsat = at_gm_id(nmos, 1 * um, 18).vdsat
+    cascode_vdsat = at_gm_id(nmos, 0.5 * um, 20).vdsat
+
+    def master(name, fingers, reason):
+        return fixed(name, nmos, finger.width * fingers, finger.length, fingers,
+                     f"{reason} ({fingers} x 2 uA, gm/ID 18, vdsat {finger_vdsat * 1e3:.0f} mV)")
+
+    def cascoded(name, fingers, reason):
+        return fixed(name, nmos, cascode.width * fingers, cascode.length, fingers,
+                     f"{reason} ({fingers} x 2 uA, gm/ID 20, vdsat {cascode_vdsat * 1e3:.0f} mV)")
+
     return [
-        master,
-        cascode,
-        fixed("mout", nmos, 2 * master.width, master.length, 2 * master.fingers, "20 uA output, 2 x mref (gm/ID 14, vdsat 148 mV)"),
-        fixed("moutc", nmos, 2 * cascode.width, cascode.length, 2 * cascode.fingers,
-              "output cascode, 2 x mrefc, under 0.5 % per 0.1 V with the pin down to 0.38 V"),
-        fixed("mdis", nmos, 2 * um, 0.13 * um, 1, "pulls the mirror gates to vss while en is low, 20 mV at 10 uA"),
-        fixed("mdivsw", pmos, 10 * um, 0.13 * um, 2, "cuts the divider while en is low, under 0.1 % of its 300 kOhm"),
-        rppd("rcas", 25e3, 1 * um, "10 uA across it sets the cascode gate 0.25 V above the master gate"),
+        master("mref", 4, "master, 8 uA"),
+        master("mrefd", 1, "diode beside the master, takes rcas's 2 uA"),
+        cascoded("mrefc", 4, "diode-connected cascode of the master"),
+        master("mout", 10, "20 uA output"),
+        cascoded("moutc", 10, "output cascode, gate at ibias"),
+        fixed("mdis", nmos, 2 * um, 0.13 * um, 1, "pulls ibias to vss while en is low, 20 mV at 10 uA"),
+        fixed("mdivsw", "sg13_lv_pmos", 10 * um, 0.13 * um, 2, "cuts the divider while en is low, under 0.1 % of its 300 kOhm"),
+        rppd_bent("rcas", 140e3, 1 * um, 4, "2 uA across it sets mref's drain 0.1 V above its vdsat"),
         rppd("rdiv", 50e3, 1 * um, "divider unit, six in series for 4 uA at 1.2 V"),
         cmim("cvcm", 5e-12, "one on vcm1 and one on vcm2, 0.4 MHz against the divider"),
     ]

@@ -178,3 +178,56 @@ def test_f3db_of_a_known_filter_and_a_garbled_file(tmp_path):
     (tmp_path / "b.dat").write_text("frequency zt zt\n1e6 1 x\n")
     with pytest.raises(MeasureError):
         measure.f3db_of(tmp_path / "b.dat")
+
+
+def startup_run(output_tau=0.4e-6, shift_tau=0.7e-6, shift_delay=0.0, stop=40e-6, points=40001):
+    """Outputs and level shifts that rise from 0 V after enable at 1 us with known time constants."""
+    time = np.linspace(0, stop, points)
+    after = np.clip(time - 1e-6, 0, None)
+    outp = 0.6 - 0.6 * np.exp(-after / output_tau) + 0.1 * np.exp(-after / output_tau)
+    outn = 0.6 - 0.6 * np.exp(-after / output_tau) - 0.1 * np.exp(-after / output_tau)
+    late = np.clip(after - shift_delay, 0, None)
+    shiftp = 0.38 * (1 - np.exp(-late / shift_tau))
+    shiftn = 0.36 * (1 - np.exp(-late / shift_tau))
+    return time, outp, outn, shiftp, shiftn
+
+
+def test_startup_times_of_known_waveforms():
+    time, outp, outn, shiftp, shiftn = startup_run()
+    outputs, shift = measure.startup_times(time, outp, outn, [shiftp, shiftn], 1.2, 1e-6)
+    assert outputs == pytest.approx(0.4e-6 * math.log(0.6 / 30e-3), rel=0.01)
+    assert shift == pytest.approx(0.7e-6 * math.log(0.38 / 50e-3), rel=0.01)
+
+
+def test_startup_settle_is_the_later_of_outputs_and_shift(tmp_path, capsys):
+    for name, shift_tau in (("shift_late", 3e-6), ("shift_early", 0.1e-6)):
+        time, outp, outn, shiftp, shiftn = startup_run(shift_tau=shift_tau)
+        write(tmp_path / f"{name}.dat", ["time", "outp", "outn", "shiftp", "shiftn"],
+              np.column_stack([time, outp, outn, shiftp, shiftn]))
+    paths = [str(tmp_path / "shift_late.dat"), str(tmp_path / "shift_early.dat")]
+    assert measure.main(["startup", *paths, "--supply", "1.2", "--enable-at", "1e-6"]) == 0
+    lines = [line.split(" = ") for line in capsys.readouterr().out.strip().splitlines()]
+    settle = [float(value) for name, value in lines if name == "settle_us"]
+    shift = [float(value) for name, value in lines if name == "shift_settle_us"]
+    outputs = [float(value) for name, value in lines if name == "output_settle_us"]
+    assert settle[0] == pytest.approx(3 * math.log(0.38 / 50e-3), rel=0.01) == shift[0]
+    assert settle[1] == pytest.approx(0.4 * math.log(0.6 / 30e-3), rel=0.01) == outputs[1]
+    assert shift[1] < outputs[1] and outputs[0] < shift[0]
+
+
+def test_startup_refuses_a_shift_that_has_not_settled():
+    time, outp, outn, shiftp, shiftn = startup_run(shift_tau=30e-6)
+    with pytest.raises(MeasureError):
+        measure.startup_times(time, outp, outn, [shiftp, shiftn], 1.2, 1e-6)
+    with pytest.raises(MeasureError):
+        measure.startup_times(time, outp, outn, [], 1.2, 1e-6)
+
+
+def test_startup_command_fails_on_missing_or_garbled_files(tmp_path):
+    time, outp, outn, shiftp, shiftn = startup_run()
+    write(tmp_path / "old.dat", ["time", "outp", "outn"], np.column_stack([time, outp, outn]))
+    assert measure.main(["startup", str(tmp_path / "old.dat"), "--supply", "1.2", "--enable-at", "1e-6"]) == 1
+    shiftn[2000] = float("nan")
+    write(tmp_path / "nan.dat", ["time", "outp", "outn", "shiftp", "shiftn"], np.column_stack([time, outp, outn, shiftp, shiftn]))
+    assert measure.main(["startup", str(tmp_path / "nan.dat"), "--supply", "1.2", "--enable-at", "1e-6"]) == 1
+    assert measure.main(["startup", str(tmp_path / "none.dat"), "--supply", "1.2", "--enable-at", "1e-6"]) == 1

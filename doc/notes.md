@@ -16,11 +16,33 @@ Each design failure met while building nicbuf, with its cause and fix. The block
 
 **Level-shift replica short of headroom at fast.** mshift was 18 mV above vdsat at fast because the replica ran at too high a current density. Its width and the replica's were doubled.
 
+**Buffer loop open for 30 us after enable.** The start-up bench judged only the outputs, which settled 2.0 us after enable at tt, while the level shift (975 kOhm with 15 pF) came within 50 mV of its settled value only after 29.9 us (bench startup with the shift measured, first design, tt). Until then the buffer's loop was not working. A pulse now starts with en. A PMOS holds ctimer at vdd while en is low and about 0.3 uA discharges it after, so the pulse lasts 3.5 to 6.5 us over the corners. For that time a second branch a side, twenty copies of mshift into rfast of a twentieth of rshift, gives the same drop with a time constant of about 0.7 us. The shift now settles 1.6 us after enable at tt, and the bench requires it.
+
+**Transient stopped at the end of the pulse.** The first pulse driver opened the fast sources' gate switch and closed their pull-up from one slow inverter, so for a moment both conducted. In a scratch run at tt, 1.08 V, 85 C the replica node jumped by 110 mV at that instant, and the start-up bench at the same crossing stopped there with a time step too small at the bias pin. A chain of inverters now opens rfast, then the gate switch, then closes the pull-up. The replica moves by 3 mV and the bench completes.
+
+**Gate switch off at ss and -20 C.** The fast sources' gate switch was a PMOS alone, and with the replica node at 0.47 V it barely conducted at ss, -20 C. At ss, 1.08 V, -20 C with bcs passives the shift rose with a time constant near 1.2 us and handed over 15 mV low (scratch start-up run). An NMOS beside it makes a transmission gate, and the hand-over steps are now a few mV at the corners run.
+
+**Source and sink currents apart at the corners.** The sources copied mdiode, whose vsd is its vsg, at vdd/3, and the sinks copied mndiode, whose vds is its vgs, at x. The current into each TIA input (msource less mcg) was 19.9 uA at slow, -20.8 uA at fast and 18.2 uA at ss, 1.08 V, -20 C with bcs passives (operating point, scratch deck). The sources' master is now fed from the sink master, and a servo trims it. One source, mcg and sink finger a side copy the halves, with the drains held at vcm1 and the mcg gates shared, so they see the halves' drain voltages, and the servo sets pbias until the copied source current equals the copied sink current. The current into each input is now 1.9 uA or less at the three corners and six crossings in both ranges.
+
+**Servo pair in triode.** The servo's first amplifier, an NMOS pair on a PMOS mirror whose output was pbias, had its pair 6 mV into triode at tt, because pbias sits 0.12 to 0.3 V below vcm1. The pair now works into two diodes, and mirrors carry its currents to pbias. With a 2 uA tail the servo's sense node sat 35 mV above vcm1 at tt, and a 6 uA tail brings that to 20 mV or less. The servo loop crosses over at 0.9 MHz with 62 degrees of margin at tt, and 59 to 69 degrees over the nine corners (scratch deck with the loop opened at the pair's gate).
+
+**Servo copy of mcg off by 15 mV.** A copy of mcg with mcg's width over length at 10 uA, one 1.82 um finger, put its source 15 mV below x at tt through the narrow-width threshold, so the copied sink ran at a smaller vds than msink. It is 2.4 um wide and sits within 5 mV of x.
+
+**msource short of headroom when hot at 1.08 V.** At gm/ID 6 msource was 43 mV above vdsat at ss, 1.08 V, 85 C and 50 mV at tt, 1.08 V, 85 C (operating point). At gm/ID 7 it keeps 81 mV at both. With this and the other changes here the noise at tt went from 15.71 to 15.88 pA/rtHz (bench noise).
+
+**msink and mfb at ss, 1.08 V, 85 C.** After the changes above they were 53 and 63 mV above vdsat there. rshift went from 975 to 960 kOhm, which lifts x by 5 mV and leaves 57 mV to each.
+
+**Level-shift resistors too long to draw.** rshift was a single rppd bar of 1.9 mm and rreplica one of 0.76 mm, while the kit's PCell allows 1 mm a segment. They are bent now, 40 and 16 legs of about 47 um, with the lengths taken from the kit's model, in which each bend adds 2 (w + 6 nm)/1.85 + 0.18 um of length and the width grows by 12 nm. The old lengths came from a fitted sheet resistance that put both 0.9 % below their values in simulation, which left their ratio and the shift unchanged.
+
 ## Bias
 
 **Output resistance too low for the buffer's pin.** A single long NMOS could not hold 1 % per 0.1 V at the buffer's 0.377 V pin (1.8 % at 8 um). The outputs are now self-biased cascodes.
 
 **Reference divider switch.** A 4 um switch put vcm1 0.17 % low. It is 10 um wide now, for 0.07 %.
+
+**Master cascode without headroom.** In the self-biased cascode mref's gate was mrefc's drain, so vgs(mref) had to cover both vdsat's and both margins. At fast it fell 79 mV short of the two vdsat's, with mrefc 88 mV below its vdsat and mref 9.5 mV above it (operating point). A scratch sweep of both lengths, both gm/ID and rcas found no size that kept 50 mV on both at the nine corners, the best being 5 mV. mrefc is now diode-connected on mref, and rcas carries a fifth of ibias into a diode beside the master (mrefd), so that its drop sets mref's drain. Every master and output device keeps 67 mV or more over the nine corners, the least being the offset loop's output cascode at ss, 1.08 V, 85 C, where that block's own diode holds the pin at 0.48 V.
+
+**Buffer's bias pin too low.** The buffer's output cascode (mccb) was 11.5 mV below vdsat at ss, 1.08 V, 85 C, because mdiode at gm/ID 6 held ib_cb at 0.375 V. mdiode no longer sets the sources, so it runs at gm/ID 10 and the pin sits at 0.53 V there.
 
 ## Biquad amplifiers
 
