@@ -15,7 +15,8 @@ BUFFER_BIAS = 600e-6
 OFF_AMPS = 10e-9
 
 # nets whose devices are switches or power-down logic, in triode or off by design
-LOGIC_NETS = {"lo", "lob", "en", "enb", "sleep", "tb0", "tb1", "tb2", "tb3", "ltb0", "ltb1", "ltb2", "ltb3"}
+LOGIC_NETS = {"lo", "lob", "en", "enb", "sleep", "tb0", "tb1", "tb2", "tb3", "ltb0", "ltb1", "ltb2", "ltb3",
+              "timer", "expired", "fast", "fast_b", "off_b", "fast_gate"}
 
 # devices in triode by design, by cell, one channel net and the gate; an extracted netlist may swap drain and source
 TRIODE = {

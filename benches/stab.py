@@ -20,6 +20,7 @@ LOOPS = {
     "cm2": (("xota2", "cmi"), "load", ("single",)),
     "dcoc": (("xdcoc", "injp", "xdcoc", "injn"), "drive", ("dm",)),
     "cmdc": (("xdcoc", "cmi"), "load", ("single",)),
+    "servo": (("xcb", "servo"), "drive", ("single",)),
 }
 RANGES = (("high", 1), ("low", 0))
 SWEEP = "ac dec 20 1 30g"

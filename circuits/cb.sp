@@ -1,7 +1,8 @@
-.subckt nicbuf_cb inp inn outp outn drivep driven gatep gaten ib vcm en vdd vss
+.subckt nicbuf_cb inp inn outp outn drivep driven gatep gaten servo pbias ib vcm en vdd vss
 .include wires/cb.sp
 
-* the buffer loop is closed in the parent, drive to gate, so that the stability bench can open it
+* the buffer loop (drive to gate) and the servo loop (servo to pbias) are closed in the parent,
+* so that the stability bench can open them
 
 * bias
 xmdiode ib ib vdd vdd sg13_lv_pmos w=15.040u l=1.000u ng=4 ad=2.858p as=3.986p pd=16.56u ps=24.68u ; 20 ua at gm/id 10, low vsg leaves the bias output its headroom
@@ -28,15 +29,15 @@ xmservop servo_up sense servo_tail vss sg13_lv_nmos w=4.060u l=1.000u ng=1 ad=1.
 xmservon servo_down vcm servo_tail vss sg13_lv_nmos w=4.060u l=1.000u ng=1 ad=1.38p as=1.38p pd=8.8u ps=8.8u ; gm/id 20, holds sense within 20 mv of vcm
 xmservoupd servo_up servo_up vdd vdd sg13_lv_pmos w=15.320u l=1.000u ng=4 ad=2.911p as=4.06p pd=16.84u ps=25.1u ; gm/id 20, low vsg leaves the pair its vds at 1.08 v
 xmservodownd servo_down servo_down vdd vdd sg13_lv_pmos w=15.320u l=1.000u ng=4 ad=2.911p as=4.06p pd=16.84u ps=25.1u ; gm/id 20, low vsg leaves the pair its vds at 1.08 v
-xmservoup pbias servo_up vdd vdd sg13_lv_pmos w=15.320u l=1.000u ng=4 ad=2.911p as=4.06p pd=16.84u ps=25.1u ; copy of mservoupd
+xmservoup servo servo_up vdd vdd sg13_lv_pmos w=15.320u l=1.000u ng=4 ad=2.911p as=4.06p pd=16.84u ps=25.1u ; copy of mservoupd
 xmservodown servo_mirror servo_down vdd vdd sg13_lv_pmos w=15.320u l=1.000u ng=4 ad=2.911p as=4.06p pd=16.84u ps=25.1u ; copy of mservodownd
 xmservomirrord servo_mirror servo_mirror vss vss sg13_lv_nmos w=1.690u l=2.000u ng=1 ad=0.5746p as=0.5746p pd=4.06u ps=4.06u ; 3 ua at gm/id 12
-xmservomirror pbias servo_mirror vss vss sg13_lv_nmos w=1.690u l=2.000u ng=1 ad=0.5746p as=0.5746p pd=4.06u ps=4.06u ; copy of mservomirrord
+xmservomirror servo servo_mirror vss vss sg13_lv_nmos w=1.690u l=2.000u ng=1 ad=0.5746p as=0.5746p pd=4.06u ps=4.06u ; copy of mservomirrord
 
 * shift replica
 * the shift current is (vdd - vsg)/rreplica over four, so x follows vdd and the pmos
 * threshold and stays inside its headroom window at every corner
-xmreplica replica replica vdd vdd sg13_lv_pmos w=2.400u l=4.000u ng=4 ad=0.456p as=0.636p pd=3.92u ps=5.72u ; four copies of mshift
+xmreplica replica replica vdd vdd sg13_lv_pmos w=9.600u l=16.000u ng=4 ad=1.824p as=2.544p pd=11.12u ps=16.52u ; four copies of mshift
 xrreplica replica replica_return vss rppd w=0.50u l=47.30u b=15 ; 390 kohm, shift of 0.6 (vdd - vsg)
 xmenable replica_return nbias vss vss sg13_lv_nmos w=4.050u l=4.000u ng=1 ad=1.377p as=1.377p pd=8.78u ps=8.78u ; opens the branch without ib
 
@@ -67,12 +68,12 @@ xmsinkp inp nbias vss vss sg13_lv_nmos w=243.000u l=4.000u ng=60 ad=46.17p as=47
 xmfbp drivep shift_p vdd vdd sg13_lv_pmos w=146.700u l=0.250u ng=30 ad=27.87p as=29.34p pd=158.1u ps=168.5u ; 0.25 um keeps ft above the crossover
 xmfbsinkp drivep nbias vss vss sg13_lv_nmos w=52.650u l=4.000u ng=13 ad=10.61p as=10.61p pd=61.94u ps=61.94u ; 13 sink fingers
 xccompp gatep vss cap_cmim w=8.51u l=8.51u ; 55 degrees of phase margin
-xmshiftp shift_p replica vdd vdd sg13_lv_pmos w=0.600u l=4.000u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; a quarter of the replica current
+xmshiftp shift_p replica vdd vdd sg13_lv_pmos w=2.400u l=16.000u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u ; a quarter of the replica current, large for matching
 xrshiftp shift_p inp vss rppd w=0.50u l=46.55u b=39 ; 960 kohm, shift of about 0.38 v
 xcshiftp1 inp shift_p cap_cmim w=57.68u l=57.68u ; 15 pf with the next two, noise of the shift
 xcshiftp2 inp shift_p cap_cmim w=57.68u l=57.68u ; 5 pf unit
 xcshiftp3 inp shift_p cap_cmim w=57.68u l=57.68u ; 5 pf unit
-xmfastp shift_p fast_gate vdd vdd sg13_lv_pmos w=12.000u l=4.000u ng=20 ad=2.28p as=2.46p pd=19.6u ps=21.4u ; twenty copies of mshift
+xmfastp shift_p fast_gate vdd vdd sg13_lv_pmos w=48.000u l=16.000u ng=20 ad=9.12p as=9.84p pd=55.6u ps=61u ; twenty copies of mshift
 xrfastp shift_p fast_return_p vss rppd w=0.50u l=46.31u b=1 ; rshift over 20 less the switch
 xmfastswp fast_return_p fast inp vss sg13_lv_nmos w=4.000u l=0.130u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; switch, 1 % of rfast
 
@@ -83,12 +84,12 @@ xmsinkn inn nbias vss vss sg13_lv_nmos w=243.000u l=4.000u ng=60 ad=46.17p as=47
 xmfbn driven shift_n vdd vdd sg13_lv_pmos w=146.700u l=0.250u ng=30 ad=27.87p as=29.34p pd=158.1u ps=168.5u ; 0.25 um keeps ft above the crossover
 xmfbsinkn driven nbias vss vss sg13_lv_nmos w=52.650u l=4.000u ng=13 ad=10.61p as=10.61p pd=61.94u ps=61.94u ; 13 sink fingers
 xccompn gaten vss cap_cmim w=8.51u l=8.51u ; 55 degrees of phase margin
-xmshiftn shift_n replica vdd vdd sg13_lv_pmos w=0.600u l=4.000u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; a quarter of the replica current
+xmshiftn shift_n replica vdd vdd sg13_lv_pmos w=2.400u l=16.000u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u ; a quarter of the replica current, large for matching
 xrshiftn shift_n inn vss rppd w=0.50u l=46.55u b=39 ; 960 kohm, shift of about 0.38 v
 xcshiftn1 inn shift_n cap_cmim w=57.68u l=57.68u ; 15 pf with the next two, noise of the shift
 xcshiftn2 inn shift_n cap_cmim w=57.68u l=57.68u ; 5 pf unit
 xcshiftn3 inn shift_n cap_cmim w=57.68u l=57.68u ; 5 pf unit
-xmfastn shift_n fast_gate vdd vdd sg13_lv_pmos w=12.000u l=4.000u ng=20 ad=2.28p as=2.46p pd=19.6u ps=21.4u ; twenty copies of mshift
+xmfastn shift_n fast_gate vdd vdd sg13_lv_pmos w=48.000u l=16.000u ng=20 ad=9.12p as=9.84p pd=55.6u ps=61u ; twenty copies of mshift
 xrfastn shift_n fast_return_n vss rppd w=0.50u l=46.31u b=1 ; rshift over 20 less the switch
 xmfastswn fast_return_n fast inn vss sg13_lv_nmos w=4.000u l=0.130u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; switch, 1 % of rfast
 .ends nicbuf_cb

@@ -5,7 +5,7 @@ xctrl en range trim3 trim2 trim1 trim0 bias_en bias_enb lo lob tb3 tb2 tb1 tb0 l
 xbias ibias bias_en bias_enb ib_cb ib_ota1 ib_ota2 ib_dcoc vcm1 vcm2 vdd vss nicbuf_bias
 
 * current buffer into the biquad's virtual grounds
-xcb inp inn vg1p vg1n gatep gaten gatep gaten ib_cb vcm1 bias_en vdd vss nicbuf_cb
+xcb inp inn vg1p vg1n gatep gaten gatep gaten pbias pbias ib_cb vcm1 bias_en vdd vss nicbuf_cb
 
 * tow-thomas biquad
 xota1 vg1p vg1n v1p v1n cm1 cm1 ib_ota1 vcm1 vdd vss nicbuf_ota1

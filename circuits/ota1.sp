@@ -24,14 +24,14 @@ xcsensep firstp firstcm cap_cmim w=9.95u l=9.95u ; bypass
 xcsensen firstn firstcm cap_cmim w=9.95u l=9.95u ; bypass
 
 * output stage and miller compensation
-xmop outp firstp vdd vdd sg13_lv_pmos w=321.750u l=0.250u ng=65 ad=61.88p as=61.88p pd=351.7u ps=351.7u ; at the vsg of mlp, 0.7 mA
-xmon outn firstn vdd vdd sg13_lv_pmos w=321.750u l=0.250u ng=65 ad=61.88p as=61.88p pd=351.7u ps=351.7u ; at the vsg of mlp, 0.7 mA
+xmop outp firstp vdd vdd sg13_lv_pmos w=643.500u l=0.250u ng=130 ad=122.3p as=123.8p pd=692.9u ps=703.4u ; at the vsg of mlp, 1.4 ma for the low range
+xmon outn firstn vdd vdd sg13_lv_pmos w=643.500u l=0.250u ng=130 ad=122.3p as=123.8p pd=692.9u ps=703.4u ; at the vsg of mlp, 1.4 ma for the low range
 * the cmfb drives the output sinks: with the outputs low the sinks turn off and rcm pulls
 * the biquad out of its state with every amplifier input low.
-xmnp outp cmi vss vss sg13_lv_nmos w=68.320u l=0.500u ng=14 ad=12.98p as=14.44p pd=73.64u ps=84u ; set by the cmfb
-xmnn outn cmi vss vss sg13_lv_nmos w=68.320u l=0.500u ng=14 ad=12.98p as=14.44p pd=73.64u ps=84u ; set by the cmfb
-xrzerop firstp zerop vss rppd w=4.00u l=6.68u b=0 ; left-half-plane zero below the second pole
-xrzeron firstn zeron vss rppd w=4.00u l=6.68u b=0 ; left-half-plane zero below the second pole
+xmnp outp cmi vss vss sg13_lv_nmos w=136.640u l=0.500u ng=28 ad=25.96p as=27.43p pd=147.3u ps=157.6u ; set by the cmfb
+xmnn outn cmi vss vss sg13_lv_nmos w=136.640u l=0.500u ng=28 ad=25.96p as=27.43p pd=147.3u ps=157.6u ; set by the cmfb
+xrzerop firstp zerop vss rppd w=4.00u l=4.37u b=0 ; left-half-plane zero
+xrzeron firstn zeron vss rppd w=4.00u l=4.37u b=0 ; left-half-plane zero
 xccompp zerop outp cap_cmim w=38.24u l=38.24u ; miller, 2.2 pf
 xccompn zeron outn cap_cmim w=38.24u l=38.24u ; miller, 2.2 pf
 
@@ -46,7 +46,7 @@ xmpcs cmsense cmsense vdd vdd sg13_lv_pmos w=36.480u l=0.500u ng=8 ad=6.931p as=
 xmpcr cmref cmref vdd vdd sg13_lv_pmos w=36.480u l=0.500u ng=8 ad=6.931p as=8.299p pd=39.52u ps=49.24u ; balances mpcs
 xmpcm cmo cmsense vdd vdd sg13_lv_pmos w=36.480u l=0.500u ng=8 ad=6.931p as=8.299p pd=39.52u ps=49.24u ; copy into cmo
 * mncm is wider than the sink ratio alone gives, for the vds of the sinks at 2vdd/3.
-xmncm cmo cmo vss vss sg13_lv_nmos w=5.460u l=0.500u ng=2 ad=1.037p as=1.856p pd=6.22u ps=12.28u ; sinks 12.5 times its current
+xmncm cmo cmo vss vss sg13_lv_nmos w=5.460u l=0.500u ng=2 ad=1.037p as=1.856p pd=6.22u ps=12.28u ; sinks 25 times its current
 
 * power down
 * without ib, leakage through the cmfb reaches cmo and the sinks multiply it, so cmo is

@@ -379,7 +379,8 @@ def size_cb():
     mdiode = mos("mdiode", pmos, 20e-6, 10, 1 * um, "diode on ib, low vsg leaves the bias output its headroom")
     mcg = mos("mcg", nmos, 600e-6, 15.7, 0.13 * um, "common gate, 9 mS for zin, shortest channel so that its gate adds little to the loop")
     sense_cg = mcg.width / mcg.fingers * 10e-6 / (600e-6 / mcg.fingers)
-    shift = "level-shift source, 0.4 uA at a low gm so that its noise on the shift capacitor stays small"
+    shift = ("level-shift source, 0.4 uA at a low gm so that its noise on the shift capacitor stays small, "
+             "38 um2 because the two halves' shifts set the buffer's input offset, which drives current through the source")
     servo = "servo pair, 3 uA each, holds sense at vcm within 20 mV"
     servo_load = "servo load, low vsg leaves the pair its vds at 1.08 V"
     rshift = 960e3
@@ -403,9 +404,9 @@ def size_cb():
         mos("mservop", nmos, 3e-6, 20, 1 * um, servo),
         mos("mservoupd", pmos, 3e-6, 20, 1 * um, servo_load),
         mos("mservomirror", nmos, 3e-6, 12, 2 * um, "servo mirror into pbias"),
-        fixed("mshift", pmos, 0.6 * um, 4 * um, 1, shift),
-        fixed("mreplica", pmos, 2.4 * um, 4 * um, 4, "four copies of mshift, vdd - vsg tracks the corner"),
-        fixed("mfast", pmos, 12 * um, 4 * um, 20, "twenty copies of mshift, on while the start-up pulse lasts"),
+        fixed("mshift", pmos, 2.4 * um, 16 * um, 1, shift),
+        fixed("mreplica", pmos, 9.6 * um, 16 * um, 4, "four copies of mshift, vdd - vsg tracks the corner"),
+        fixed("mfast", pmos, 48 * um, 16 * um, 20, "twenty copies of mshift, on while the start-up pulse lasts"),
         fixed("mfastsw", nmos, 4 * um, 0.13 * um, 2, "connects rfast to x, 0.36 to 0.60 kOhm over the corners"),
         fixed("mfastpassp", pmos, 1 * um, 0.13 * um, 1, "passes replica to the fast sources, carries no dc"),
         fixed("mfastpassn", nmos, 1 * um, 0.13 * um, 1, "beside mfastpassp, which alone is off at ss and -20 C with replica at 0.47 V"),
@@ -481,7 +482,7 @@ def size_ota1():
     pair = "input pair, 8.4 mS keeps the amplifier under 4 pA/rtHz at the channel input"
     load = "first-stage load, 1 um long for flicker, its vsg biases the output stage"
     cross = "cross-coupled, cancels about 0.6 of the first-stage conductance"
-    out = "output stage at the load's vsg, 0.7 mA"
+    out = "output stage at the load's vsg, 1.4 mA so that its gm into the low range's 150 Ohm holds the corner over supply and temperature"
     sink = "output sink, its current follows the output stage through the cmfb"
     sense = "cmfb pair at 2vdd/3, gm/ID 17"
     diode = "cmfb diode load, low vsg leaves the pair its vds at 1.08 V and 85 C"
@@ -496,10 +497,10 @@ def size_ota1():
         mos("mln", pmos, 372e-6, 12, 1 * um, load),
         mos("mxp", pmos, 28e-6, 12, 1 * um, cross),
         mos("mxn", pmos, 28e-6, 12, 1 * um, cross),
-        mos("mop", pmos, 700e-6, 13.6, 0.25 * um, out),
-        mos("mon", pmos, 700e-6, 13.6, 0.25 * um, out),
-        mos("mnp", nmos, 700e-6, 10, 0.5 * um, sink),
-        mos("mnn", nmos, 700e-6, 10, 0.5 * um, sink),
+        fixed("mop", pmos, 643.5 * um, 0.25 * um, 130, out + " (130 fingers of 4.95 um, 13.6 gm/ID)"),
+        fixed("mon", pmos, 643.5 * um, 0.25 * um, 130, out + " (130 fingers of 4.95 um, 13.6 gm/ID)"),
+        mos("mnp", nmos, 1400e-6, 10, 0.5 * um, sink),
+        mos("mnn", nmos, 1400e-6, 10, 0.5 * um, sink),
         ncopy("mctp", 2, "cmfb tail"),
         ncopy("mctn", 2, "cmfb tail"),
         mos("mcsp", nmos, 20e-6, 17, 0.5 * um, sense),
@@ -515,7 +516,7 @@ def size_ota1():
         fixed("mdis", nmos, 1 * um, 0.13 * um, 1, "pulls cmo to vss while ib is off, so that the sinks stop"),
         rppd("rsense", 30e3, 0.5 * um, "first-stage common-mode sense, one a side"),
         cmim("csense", 150e-15, "across each rsense, keeps the first-stage common mode fast"),
-        rppd("rzero", 450, 4 * um, "in series with ccomp, puts the zero in the left half plane below the second pole"),
+        rppd("rzero", 300, 4 * um, "in series with ccomp, moves the zero into the left half plane"),
         cmim("ccomp", 2.2e-12, "miller capacitor, keeps the biquad loop above 50 degrees at ss with bcs passives"),
     ]
 
