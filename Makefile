@@ -2,20 +2,24 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 SPICEINIT := build/spiceinit
 
-.PHONY: all main test pytest signoff sizing gmid dr8 crossings clean
+.PHONY: all main test pytest signoff sizing layout gmid dr8 crossings clean
 
 all: main
 
 main:
 	signoff sim signoff/nicbuf.toml main zt --corner tt
 
-test: pytest sizing signoff
+test: pytest sizing layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 sizing:
 	$(PYTHON) -m nicbuf.sizing > /dev/null
+
+# drawn cells, from the kit's pcells and the schematics' sizes
+layout:
+	$(PYTHON) layout/core.py --out build/gds
 
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -1,5 +1,4 @@
 .subckt nicbuf_ota1 inp inn outp outn cmo cmi ib vcm vdd vss
-.include wires/ota1.sp
 
 * bias
 xmpib ib ib vdd vdd sg13_lv_pmos w=15.040u l=1.000u ng=4 ad=2.858p as=3.986p pd=16.56u ps=24.68u ; 20 uA diode
