@@ -39,11 +39,10 @@ CUTS = [VIA1, VIA2, VIA3, VIA4]
 PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
-# cut size, cut space, lower and upper enclosure (end and side) of each via level
+# via1 to via4: cut, space, and the metal beyond a cut at its ends
 VIA_SIZE = 0.19
 VIA_SPACE = 0.22
 VIA_END = 0.05
-VIA_SIDE = 0.01
 
 
 def snap(value):
@@ -131,7 +130,7 @@ class Kit:
         key = re.sub(r"[^A-Za-z0-9_]", "p", key)
         if key in self.cells:
             return self.cells[key]
-        pcell = self.layout.create_cell(kind, "SG13_dev", {name: value for name, value in params.items()})
+        pcell = self.layout.create_cell(kind, "SG13_dev", params)
         if pcell is None:
             raise RuntimeError(f"no pcell {kind}")
         result = gdstk.Cell(key)
@@ -176,8 +175,8 @@ class Drawing:
         self.cell.add(gdstk.rectangle((box.x0, box.y0), (box.x1, box.y1), layer=layer[0], datatype=layer[1]))
         return box
 
-    def place(self, child, x, y, rotation=0.0):
-        self.cell.add(gdstk.Reference(child, (snap(x), snap(y)), rotation=rotation))
+    def place(self, child, x, y):
+        self.cell.add(gdstk.Reference(child, (snap(x), snap(y))))
 
     def tap(self, net, layer, box):
         self.taps.setdefault(net, []).append((layer, box))
@@ -213,7 +212,6 @@ class Drawing:
 
     def column(self, net, x, width, y0=None, y1=None, layer=METAL3):
         """A vertical wire on Metal3 that lands on every tap of its net that it crosses."""
-        lower = METALS[METALS.index(layer) - 1]
         box = Box(x - width / 2, 0, x + width / 2, 0)
         hits = []
         for tap_layer, tap in self.taps.get(net, []):
@@ -402,7 +400,6 @@ class Strip:
     def __init__(self, drawing, kit, kind, net, x0, x1, y0, height=1.0):
         cell = kit.cell(kind, w=f"{x1 - x0:.3f}u", l=f"{height:.3f}u")
         drawing.place(cell, x0, y0)
-        self.box = Box(x0, y0, x1, y0 + height)
         metal = max(shapes_on(cell, METAL1), key=lambda box: box.width * box.height).moved(x0, y0)
         strap = Box(metal.x0, metal.y0, metal.x1, metal.y1)
         drawing.cuts(VIA1, strap.grown(-0.06, -VIA_END - 0.01), space=0.29)
@@ -424,9 +421,13 @@ def top_plate(drawing, tab, island):
     drawing.cuts(TOPVIA1, Box(island.x0, island.y0 + 1.1, island.x1, island.y1).grown(-0.45), size=0.42, space=0.42)
 
 
+ROW_SPACE = 0.42
+TIE_SPACE = 0.45
+
+
 def row_height(width):
     """Active height plus both gate bars and the space to the next row."""
-    return width + 2 * (Row.GATE_GAP * 2 + Row.BAR) + 0.42
+    return width + 2 * (Row.GATE_GAP * 2 + Row.BAR) + ROW_SPACE
 
 
 def draw_ota1(kit, library, schematic):
@@ -445,31 +446,32 @@ def draw_ota1(kit, library, schematic):
     # substrate ties and the bias mirror rows
     y = 0.0
     ties = [Strip(drawing, kit, "ptap1", "vss", left, right, y)]
-    y += 1.0 + 0.45 + Row.GATE_GAP * 2 + Row.BAR
+    y += 1.0 + TIE_SPACE + Row.GATE_GAP * 2 + Row.BAR
 
     width, length = finger("mtail")
     tail_units = count("mtail") // 4
     mirror = {}
-    for name, middle in (("a", ("nbias", "nbias")), ("b", ("nbias", "sleep"))):
+    for name, middle in (("a", "nbias"), ("b", "sleep")):
         devices = {
             "d": ("vss", "vss", "vss", "bottom"),
             "c": ("nbias", "cmtailp", "vss", "top"),
             "e": ("nbias", "cmtailn", "vss", "top"),
             "t": ("nbias", "tail", "vss", "top"),
-            "m": ("nbias", middle[1], "vss", "top"),
+            "m": ("nbias", middle, "vss", "top"),
         }
         pattern = "d" + "c" * (count("mctp") // 2) + "t" * tail_units + "m" * 2 + "t" * tail_units + "e" * (count("mctn") // 2) + "d"
         mirror[name] = Row(drawing, kit, "nmos", width, length, fingers(pattern, devices), 0, y,
-                           ["vss", ("cmtailp", "tail", middle[1], "cmtailn")], align="centre")
+                           ["vss", ("cmtailp", "tail", middle, "cmtailn")], align="centre")
         y += row_height(width)
 
-    # input pair, common centroid in two rows, dummies at both ends
-    y += -0.42 + 0.45
+    # input pair, common centroid in two rows
+    y += TIE_SPACE - ROW_SPACE
     ties.append(Strip(drawing, kit, "ptap1", "vss", left, right, y))
-    y += 1.0 + 0.45 + Row.GATE_GAP * 2 + Row.BAR
+    y += 1.0 + TIE_SPACE + Row.GATE_GAP * 2 + Row.BAR
     width, length = finger("m1p")
     segment = count("m1p") // 4
     pair = []
+    # the end dummies have gate, drain and source on tail, which lvs drops
     for order, dummy_side, bands in (("abba", "bottom", ["firstp", "tail", "firstn"]), ("baab", "top", ["firstn", "tail", "firstp"])):
         devices = {
             "a": ("inp", "firstp", "tail", "top"),
@@ -481,7 +483,6 @@ def draw_ota1(kit, library, schematic):
         y += row_height(width)
 
     # output sinks, cmfb pairs, cmo diode and its discharge
-    y += -0.42 + 0.42
     sinks = {}
     for side, sign in (("p", -1), ("n", 1)):
         width, length = finger("mn" + side)
@@ -501,9 +502,9 @@ def draw_ota1(kit, library, schematic):
                     -2.5, y, ["vss", "cmo"], align="right")
     width, length = finger("mdis")
     discharge = Row(drawing, kit, "nmos", width, length, fingers("m", {"m": ("sleep", "cmo", "vss", "bottom")}),
-                    2.5, y, ["cmo", "vss"], start="cmo")
+                    4.0, y, ["cmo", "vss"], start="cmo")
     y += row_height(max(row.active.height for row in (*sinks.values(), *cmfb.values())))
-    y += -0.42 + 0.45
+    y += TIE_SPACE - ROW_SPACE
     ties.append(Strip(drawing, kit, "ptap1", "vss", left, right, y))
     y += 1.0
 
@@ -511,7 +512,7 @@ def draw_ota1(kit, library, schematic):
     well_bottom = y + 1.0
     y = well_bottom + 0.5
     ties.append(Strip(drawing, kit, "ntap1", "vdd", left, right, y))
-    y += 1.0 + 0.45 + Row.GATE_GAP * 2 + Row.BAR
+    y += 1.0 + TIE_SPACE + Row.GATE_GAP * 2 + Row.BAR
 
     width, length = finger("mop")
     devices = {"o": ("firstp", "outp", "vdd", "top"), "n": ("firstn", "outn", "vdd", "top"), "d": ("vdd", "vdd", "vdd", "bottom")}
@@ -529,13 +530,13 @@ def draw_ota1(kit, library, schematic):
     for index in range(4):
         order = "ab" if index % 2 == 0 else "ba"
         pattern = "d" + "".join(letter * 2 for letter in order * units) + "d"
-        loads.append(Row(drawing, kit, "pmos", width, length, fingers(pattern, devices), 0, y,
-                         ["vdd", "firstp", "firstn"], align="centre"))
+        bands = ["vdd", *("first" + {"a": "p", "b": "n"}[letter] for letter in order)]
+        loads.append(Row(drawing, kit, "pmos", width, length, fingers(pattern, devices), 0, y, bands, align="centre"))
         y += row_height(width)
         if index == 1:
-            y += -0.42 + 0.45
+            y += TIE_SPACE - ROW_SPACE
             ties.append(Strip(drawing, kit, "ntap1", "vdd", left, right, y))
-            y += 1.0 + 0.45 + Row.GATE_GAP * 2 + Row.BAR
+            y += 1.0 + TIE_SPACE + Row.GATE_GAP * 2 + Row.BAR
 
     # cross-coupled pair and the bias diode
     width, length = finger("mxp")
@@ -567,7 +568,7 @@ def draw_ota1(kit, library, schematic):
     width, length = finger("mwake")
     wake = Row(drawing, kit, "pmos", width, length, fingers("w", {"w": ("vss", "sleep", "vdd", "top")}),
                diodes.active.x1 + 4.0, y + 2.0, [("vdd", "sleep")])
-    y += row_height(diodes.active.height) - 0.42 + 0.45
+    y += row_height(diodes.active.height) + TIE_SPACE - ROW_SPACE
     ties.append(Strip(drawing, kit, "ntap1", "vdd", left, right, y))
     y += 1.0
     drawing.rect(NWELL, Box(left - 1.0, well_bottom, right + 1.0, y + 0.5))
@@ -575,6 +576,8 @@ def draw_ota1(kit, library, schematic):
 
     # wiring of the transistor rows, n side mirrored from p
     column = drawing.column
+    # both cross-coupling jumpers span the axis on metal4, so firstn's runs higher
+    jumper = {"p": cross["n"].bars["firstp"][0].cy, "n": cross["p"].bars["firstn"][0].cy + 0.66}
     for sign, side, other in ((-1, "p", "n"), (1, "n", "p")):
         for x in (20.5, 9.5):
             column("vss", sign * x, 0.5, y1=ties[1].strap.y1)
@@ -584,7 +587,7 @@ def draw_ota1(kit, library, schematic):
         column("cmtail" + side, sign * 30.36, 0.5, y1=cmfb[side].bands["cmtail" + side][0].cy + 0.25)
         column("cmtail" + side, sign * 9.5, 0.5, y0=cmfb[side].active.y0)
         drawing.bar("cmtail" + side, cmfb[side].bands["cmtail" + side][0].cy, 0.5)
-        column("first" + side, sign * 6.0, 0.5, y1=cross[other].bars["first" + side][0].y1 + 0.76 * (sign > 0))
+        column("first" + side, sign * 6.0, 0.5, y1=jumper[side] + 0.15)
         column("out" + side, sign * 19.2, 0.5, y1=top + 0.9)
         column("out" + side, sign * 10.25, 0.4, y0=cmfb[side].active.y1, y1=outputs[1].active.y1)
         column("cmsense", sign * 9.6, 0.4)
@@ -596,7 +599,7 @@ def draw_ota1(kit, library, schematic):
         for x in (29.0, 21.0):
             column("vss", sign * x, 0.5, y0=sinks[side].active.y0 - 1.0, y1=ties[2].strap.y1)
         column("first" + side, sign * 25.8, 0.5, y0=cross[side].active.y0)
-        column("first" + other, sign * 26.5, 0.5, y0=cross[side].active.y1, y1=cross[side].bars["first" + other][0].y1 + 0.76 * (sign < 0))
+        column("first" + other, sign * 26.5, 0.5, y0=cross[side].active.y1, y1=jumper[other] + 0.15)
         column("vdd", sign * 28.0, 0.5, y0=ties[3].strap.y0)
         column("vdd", sign * 17.0, 0.5, y0=ties[3].strap.y0, y1=ties[4].strap.y1)
         column("vdd", sign * 4.8, 0.5, y0=ties[4].strap.y0, y1=ties[5].strap.y1)
@@ -605,8 +608,8 @@ def draw_ota1(kit, library, schematic):
     drawing.bar("cmi", sinks["p"].bars["cmi"][0].cy, 0.3)
     drawing.bar("firstp", cross["p"].bands["firstp"][0].cy, 0.5)
     drawing.bar("firstn", cross["n"].bands["firstn"][0].cy, 0.5)
-    drawing.bar("firstp", cross["n"].bars["firstp"][0].cy, 0.3)
-    drawing.bar("firstn", cross["p"].bars["firstn"][0].cy + 0.66, 0.3)
+    drawing.bar("firstp", jumper["p"], 0.3)
+    drawing.bar("firstn", jumper["n"], 0.3)
 
     column("nbias", 0.0, 0.5, y1=mirror["a"].bars["nbias"][0].y1)
     column("nbias", -1.0, 0.5, y0=mirror["a"].bars["nbias"][0].y0)
@@ -623,8 +626,8 @@ def draw_ota1(kit, library, schematic):
     column("vss", 21.0, 0.5, y0=ties[2].strap.y0, y1=wake.bars["vss"][0].y1)
     column("vdd", wake.bands["vdd"][0].cx, 0.5, y0=wake.active.y0, y1=ties[5].strap.y1)
     column("ib", 2.5, 0.5)
-    column("inp", -3.0, 0.5, y0=0.0)
-    column("inn", 3.0, 0.5, y0=0.0)
+    column("inp", -3.0, 0.5)
+    column("inn", 3.0, 0.5)
     column("firstcm", 1.0, 0.5, y1=top + 0.5)
 
     # miller and sense capacitors, zero and sense resistors
@@ -637,7 +640,6 @@ def draw_ota1(kit, library, schematic):
     rsense = sizes["rsensep"]
     rzero = sizes["rzerop"]
     sense_bottom = top + 1.6
-    sense_top = sense_bottom + rsense.length("l") + 0.28
     for sign, side in ((-1, "p"), (1, "n")):
         near = 1.2 if sign > 0 else -1.2 - ccomp
         mim(drawing, kit, ccomp, near, cap_bottom)
@@ -699,8 +701,8 @@ def draw_ota1(kit, library, schematic):
         wire = wires[0]
         drawing.label(net, METAL3, Box(wire.x0, max(wire.y0, y - 0.25), wire.x1, min(wire.y1, y + 0.25)))
 
-    on_column("inp", -3.0, 0.5)
-    on_column("inn", 3.0, 0.5)
+    on_column("inp", -3.0, pair[1].active.cy)
+    on_column("inn", 3.0, pair[0].active.cy)
     on_column("outp", -19.2, top)
     on_column("outn", 19.2, top)
     on_column("cmo", -3.53, 60.0)
