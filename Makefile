@@ -17,9 +17,16 @@ pytest:
 sizing:
 	$(PYTHON) -m nicbuf.sizing > /dev/null
 
-# drawn cells, from the kit's pcells and the schematics' sizes
+# drawn cells from the kit's pcells and the schematics' sizes, and their extracted netlists
+# with the fingers of each device joined, which the benches simulate
+DRAWN := nicbuf_ota1
+
 layout:
-	$(PYTHON) layout/core.py --out build/gds
+	$(PYTHON) layout/core.py --out build/gds $(DRAWN)
+	for cell in $(DRAWN); do \
+	  signoff extract -D netlist= signoff/$$cell.toml $$cell && \
+	  $(PYTHON) layout/merge.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
 
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -65,3 +65,25 @@ Each design failure met while building nicbuf, with its cause and fix. The block
 **Operating point lost in the low range at slow.** ngspice's Newton iteration failed there, gmin and source stepping failed too, and the transient fallback stopped before the level shift's 14.6 us time constant had settled. The state it returned had mcg's gate at 1.03 V, 50 mV below vdd, and the zt bench read 0.72 dB of buffer loss instead of 0.08 dB while still inside the limits. With `itl1=1000` the operating point converges directly, and signoff's option line carries it for every bench.
 
 **Operating point lost again under tight tolerances.** With reltol 1e-5 for the two-tone test, the operating point at slow fell back to ngspice's transient method in both ranges. reltol stays at 1e-4 and only vntol is tightened to 0.1 uV, below the 1 uV product of the low range. At tt the high range's product was 5.761 uV at reltol 1e-5 and 5.762 uV with the settings kept, from make dr8 run once at each setting (doc/runs holds the second).
+
+## Layout
+
+These were met while drawing nicbuf_ota1 with layout/core.py and were found by `signoff run signoff/nicbuf_ota1.toml`.
+
+**Dummies kept by LVS.** The input quad's end dummies first had drain and source on tail and gate on vss, and LVS kept them as an extra device. The matcher drops only a device whose gate, drain and source are on one net, so the dummies now have all three on tail. The rail dummies of the other rows have all three on vss or vdd.
+
+**Small metal pieces.** Via stacks that land a 0.4 um column on a 0.3 um gate bar left Metal2 pads of 0.12 um2 (M2.d), and the 0.3 um wide mwake left Metal1 pads of 0.06 um2 (M1.d). Both pads now grow to the minimum area.
+
+**Contacts at the ends of gate bars.** Over 0.25 um fingers the poly bar ended at the edge of the last gate, 0.045 um beyond its contact (Cnt.d). The bars now reach 0.07 um past the end contacts.
+
+**Columns without a range.** A column collects every tap of its net that it crosses, so the vss column of mdis ran down to the bottom tie and the cmo stub ran up into the cmfb load row, where both touched other columns (M3.b). Short columns now carry their own range.
+
+**firstp shorted to firstn.** The Metal4 jumpers of the cross-coupled pair were drawn out to the cell's axis from both sides and met there. Each jumper now spans only the columns it joins, and the two gate jumpers run 0.66 um apart.
+
+**cmref shorted to vcm.** The vcm stub under the cmfb pair ended at the active edge, where the cmref column began. The stub now ends at its gate bar.
+
+**vss through the substrate.** The output-sink row and its tie had no metal path to the other vss straps, which LVS reports as a device reaching its net only through the substrate. Two vss trunks now run from the bottom tie to the tie above the sinks.
+
+**First-stage nodes unbalanced.** In every load row the firstp band sat next to the vdd band, which gave firstp 102 fF to vdd against 74 fF for firstn. The band order now alternates with the unit order, for 88 fF each.
+
+**Two-tone bench too slow on the extracted netlist.** Magic extracts every finger as a device of its own, 654 of them in nicbuf_ota1, and the im3 bench at tt had not finished after 40 minutes (bench im3, tt). `make layout` now joins the fingers of each device into one kit instance with m (layout/merge.py), which the benches simulate. The kit's subcircuit passes m to PSP only when as is left out, so the junctions come from its formula, with z1 set to match Magic's mean area. At tt the ota1 bench gave 442.2 MHz with the joined netlist and 442.8 MHz with Magic's own.
