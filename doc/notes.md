@@ -86,4 +86,4 @@ These were met while drawing nicbuf_ota1 with layout/core.py and were found by `
 
 **First-stage nodes unbalanced.** In every load row the firstp band sat next to the vdd band, which gave firstp 102 fF to vdd against 74 fF for firstn. The band order now alternates with the unit order, for 88 fF each.
 
-**Two-tone bench too slow on the extracted netlist.** Magic extracts every finger as a device of its own, 654 of them in nicbuf_ota1, and the im3 bench at tt had not finished after 40 minutes (bench im3, tt). `make layout` now joins the fingers of each device into one kit instance with m (layout/merge.py), which the benches simulate. The kit's subcircuit passes m to PSP only when as is left out, so the junctions come from its formula, with z1 set to match Magic's mean area. At tt the ota1 bench gave 442.2 MHz with the joined netlist and 442.8 MHz with Magic's own.
+**Two-tone bench too slow on the extracted netlist.** Magic extracts every finger as a device of its own, 654 of them in nicbuf_ota1, and the im3 bench at tt had not finished after 40 minutes (bench im3, tt). `make layout` now joins the fingers of each device into one kit instance with m (layout/merge.py), which the benches simulate. The kit's subcircuit passes m to PSP only when as is left out, so the junctions come from its formula, with z1 set to match Magic's mean area. At tt the ota1 bench gave 442.2 MHz with the joined netlist and 442.8 MHz with Magic's own, and the im3 bench finished in 10.4 minutes on a shared machine.
