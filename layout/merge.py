@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Joins the fingers that Magic extracts one by one into one kit instance a device, with m.
 
-ngspice took more than 40 minutes over the two-tone bench with one PSP instance a finger,
-against 5 to 9 with one a device, so the channel benches simulate this netlist. Wiring
-capacitance is kept as extracted.
+The two-tone bench ran past 40 minutes with one PSP instance a finger and took about ten
+with one a device, so the channel benches simulate this netlist. Wiring capacitance is
+kept as extracted.
 
 Each instance keeps the drawn finger width and takes m, which the kit's subcircuit passes
 to PSP only when as is left out. Its junctions then come from the kit's formula, with z1
