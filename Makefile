@@ -2,20 +2,31 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 SPICEINIT := build/spiceinit
 
-.PHONY: all main test pytest signoff sizing gmid dr8 crossings mismatch clean
+.PHONY: all main test pytest signoff sizing layout gmid dr8 crossings mismatch clean
 
 all: main
 
 main:
 	signoff sim signoff/nicbuf.toml main zt --corner tt
 
-test: pytest sizing signoff
+test: pytest sizing layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 sizing:
 	$(PYTHON) -m nicbuf.sizing > /dev/null
+
+# drawn cells from the kit's pcells and the schematics' sizes, and their extracted netlists
+# with the fingers of each device joined, which the benches simulate
+DRAWN := nicbuf_ota1
+
+layout:
+	$(PYTHON) layout/core.py --out build/gds $(DRAWN)
+	for cell in $(DRAWN); do \
+	  signoff extract -D netlist= signoff/$$cell.toml $$cell && \
+	  $(PYTHON) layout/merge.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
 
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
