@@ -2,10 +2,10 @@
 
 * r3, feedback from the far output, sets 2 r3 of transimpedance
 xr3p v2n vg1p vss rppd w=2.00u l=7.53u b=0 ; r3 of the high range, makes up the typical loss (1008.0 Ohm)
-xsr3p r3p_unit lob vg1p vg1p sg13_lv_pmos w=1385.000u l=0.130u ng=277 ad=263.9p as=263.9p pd=1496u ps=1496u ; 2 % of the 288.4 Ohm unit that divides r3 by k (at most 5.77 Ohm at ss, -20 C, 1.08 V)
+xsr3p r3p_unit lob vg1p vg1p sg13_lv_pmos w=1375.000u l=0.130u ng=275 ad=262p as=262p pd=1485u ps=1485u ; 2 % of the 290.9 Ohm unit that divides r3 by k (at most 5.82 Ohm at ss, -20 C, 1.08 V)
 xur3p v2n r3p_unit vss rppd w=4.00u l=4.18u b=0 ; unit r/(k-1) less the switch's typical 2.8 Ohm (288.0 Ohm)
 xr3n v2p vg1n vss rppd w=2.00u l=7.53u b=0 ; r3 of the high range, makes up the typical loss (1008.0 Ohm)
-xsr3n r3n_unit lob vg1n vg1n sg13_lv_pmos w=1385.000u l=0.130u ng=277 ad=263.9p as=263.9p pd=1496u ps=1496u ; 2 % of the 288.4 Ohm unit that divides r3 by k (at most 5.77 Ohm at ss, -20 C, 1.08 V)
+xsr3n r3n_unit lob vg1n vg1n sg13_lv_pmos w=1375.000u l=0.130u ng=275 ad=262p as=262p pd=1485u ps=1485u ; 2 % of the 290.9 Ohm unit that divides r3 by k (at most 5.82 Ohm at ss, -20 C, 1.08 V)
 xur3n v2p r3n_unit vss rppd w=4.00u l=4.18u b=0 ; unit r/(k-1) less the switch's typical 2.8 Ohm (288.0 Ohm)
 
 * r2, damping across c1, sets q
