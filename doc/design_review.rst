@@ -1,12 +1,21 @@
 Design review
 =============
 
-The design review of the plan, made before design work, found the ten faults below. The table keeps
-each finding, its failing case, its severity, the fix now in the design, and the run that covers it.
-Figures are from the schematic at the typical corner (tt, 1.2 V, 27 C), each from
-``signoff sim signoff/nicbuf.toml BENCH --corner tt`` with the bench named. Runs at the slow and fast
-corners come from ``signoff run`` and are listed in the README. The crossings (ss at 1.32 V and
--20 C, ff at 1.08 V and 85 C) and mismatch beyond the offset bench are still to be run.
+Two reviews shaped nicbuf. The review of the plan, made before design work, found DR1 to DR11,
+and a second reading of the plan repeated DR11 as its one case. The review of the first channel
+found DR12 to DR18 and the minor points at the end. Each table row keeps the failing case, its
+severity, the fix now in the design, and the run that covers it.
+
+Figures are from ``signoff run signoff/nicbuf.toml`` at the corners of the locked limits (tt is
+1.2 V and 27 C, slow is ss at 1.08 V and -20 C with wcs passives, fast is ff at 1.32 V and 85 C
+with bcs passives) and from ``signoff run signoff/crossings.toml`` at the crossings of the
+specification's ranges (ss at 1.32 V and -20 C, ff at 1.08 V and 85 C, tt and ss at 1.08 V and
+85 C, ss with bcs passives at 1.08 V and -20 C, ff with wcs passives at 1.32 V and 85 C). nicbuf_cb,
+nicbuf_bias and nicbuf_ota1 are simulated from their extracted layouts, every other block from its
+schematic. ``make crossings`` records every short bench at the crossings in doc/runs/crossings.txt.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -21,77 +30,153 @@ corners come from ``signoff run`` and are listed in the README. The crossings (s
      - mfb's drain is the gate of mcg, so with both at 0.13 um mfb is in triode at every corner and
        the buffer's loop gain falls below one.
      - blocks zin, zt, main
-     - mfb's gate is shifted up from x by an rppd level shift bypassed with 15 pF, whose current
-       comes from a replica so that it tracks vdd and the PMOS threshold. The plan's PMOS source
-       follower was not used, because the gm/ID tables put it in deep weak inversion at 0.2 V.
-     - bench oppoint: smallest vds - vdsat in nicbuf_cb is 129 mV (msource) at tt, 73 mV (msink)
-       at slow and 76 mV (mshift) at fast.
+     - mfb's gate is shifted up from x by an rppd level shift (DR11).
+     - bench oppoint prints the smallest vds - vdsat of every block and names the device. The
+       buffer keeps @CB_MARGIN@ over tt, slow, fast and the crossings.
    * - DR2
      - The zin budget counted one side, so zin reached 49 to 53 Ohm at fast.
      - blocks zin at fast
      - mcg at 9 mS and 0.13 um, mfb at 0.25 um for its transit frequency, 110 fF on mcg's gate for
        the loop's phase margin.
-     - bench zin: 35.2 Ohm worst from 1 to 150 MHz at tt, 31.9 at slow, 39.1 at fast. pm_cb has
-       no bench yet.
+     - bench zin on the extracted buffer: @ZIN@. Bench stab: pm_cb @PM_CB@.
    * - DR3
      - PMOS range switches at 2vdd/3 have about 0.1 V of overdrive at ss, -20 C, 1.08 V, which moved
        zt_low and the trimmed f3db_low.
      - blocks zt_low, f3db_low
      - Each switch is sized at that corner for 2 % of its resistor unit (5 % below, for the vg level
-       seen in the channel), and the low-range capacitor units for 3 Ohm. Trim-unit switches keep
-       the low-range switch's time constant. Wells are tied to the vg end, rcm's switch sits at vdd.
-     - bench oppoint in the low range prints each switch's on-resistance (1/gds). At slow: r3's
-       5.54 Ohm (1.92 % of its unit), r2's 5.43, r4's 11.30 (1.96 %), rcm's 10.89 (1.89 %), and
-       2.82 and 2.95 Ohm for the capacitor units of c1 and c2.
+       seen in the channel), and the low-range capacitor units for 3 Ohm. Wells are tied to the vg
+       end, rcm's switch sits at vdd.
+     - bench oppoint prints each switch's on-resistance in the low range: @SWITCHES@
    * - DR4
      - rcm's current in the low range starved OTA2's output stage, so zt_low fell to 51.9 dBOhm at
        fast.
      - blocks zt_low
-     - OTA2's low-range sinks are switched in by lo, so its output PMOS keeps 1.30 to 1.69 mA in
-       both ranges.
-     - bench zt prints the buffer's loss, 0.07 dB at tt (0.08 at slow, 0.06 at fast), and the rest
-       against 2 kOhm, -0.06 dB (high) and -0.03 dB (low) at tt. r3's 1008 Ohm gives -0.07 dB of
-       that, so the amplifiers and switches lose about 0.01 dB (high) and 0.04 dB (low). At slow
-       and fast the rest follows rppd's 9 % spread.
+     - OTA2's low-range sinks are switched in by lo, so its output PMOS keeps its current in both
+       ranges.
+     - bench zt: zt_low @ZT_LOW@, and its buffer loss (buffer_loss_low_db) @BUFFER_LOSS@.
    * - DR5
      - A single-stage OTA driving a resistor into vg1 gives a DC loop gain below one.
      - blocks fhp_low, pm_dcoc
      - nicbuf_dcoc integrates on 33 pF at a folded-cascode OTA's output and injects through a
        degenerated pair whose gain is raised by k in the low range.
-     - bench zt: fhp 8.1 kHz in both ranges at tt, at most 8.8 kHz over the corners. pm_dcoc has
-       no bench yet.
+     - bench zt: fhp_high @FHP_HIGH@ and fhp_low @FHP_LOW@. Bench stab: pm_dcoc @PM_DCOC@.
    * - DR6
      - The bank could not give both the planned ratio and steps of 3.5 %.
      - costs margin
-     - cu is 3.7 % of cfix, the typical corner trims to code 6, and the trim routine clamps at 0
-       and 15 and says so.
-     - tests/test_trim.py (clamping and known filters); bench trim at tt trims to code 7 (high)
-       and 6 (low).
+     - Replaced by the bank of DR16.
+     - tests/test_trim.py (clamping, reach, known filters), bench trim.
    * - DR7
      - The biquad has a second DC state with every amplifier input low.
      - blocks startup
      - Each CMFB acts on its output stage's sinks, so with the outputs low the sinks turn off and
        rcm pulls the biquad up.
-     - bench startup, from enable with every node at 0 V, both ranges: settled in 2.0 us at tt,
-       2.3 us at slow and 1.8 us at fast.
+     - bench startup from enable with every node at 0 V, both ranges: @STARTUP@ with the buffer's
+       level shift settled (DR12).
    * - DR8
      - The IM3 budget added its parts in power, and the low-range product is close to the
        simulator's tolerance.
      - minor
-     - The im3 bench sets vntol to 0.1 uV, below the products it measures (5.8 uV high and 1.0 uV
-       low at tt). reltol stays at 1e-4, because at 1e-5 the operating point at slow no longer
-       converged.
+     - The im3 bench sets vntol to 0.1 uV, below the products it measures. reltol stays at 1e-4,
+       because at 1e-5 the operating point at slow no longer converged.
      - ``make dr8`` repeats im3 at tt with both tones 10 dB lower, outside CI (records in
-       doc/runs). The product fell by 29.5 dB in the high range (5.76 to 0.194 uV) and by 29.1 dB
-       in the low range (0.960 to 0.0335 uV), the slope of a third-order product.
+       doc/runs, made on the schematic of the first channel). The product fell by 29.5 dB in the
+       high range and 29.1 dB in the low range, the slope of a third-order product.
    * - DR9
      - One two-tone transient takes minutes and six run in CI.
      - minor
-     - The im3 bench saves only the outputs, and the planted fault aims at zt.
+     - The im3 bench saves only the outputs, the planted faults aim at zt and at the drawn cell's
+       LVS, and the extracted cells are simulated with their fingers joined (layout/merge.py).
      - CI's own time, recorded in the closing note of each landing.
    * - DR10
      - With mfb's source at vdd, x reaches vg1 at fast.
      - blocks zin, zt, main at fast
-     - The level shift of DR1 puts x at about 0.6 (vdd - vsg(mfb)).
-     - bench oppoint: x is 383 mV and vg1 - x is 415 mV at tt, 272 and 455 mV at slow, 510 and
-       365 mV at fast.
+     - The level shift of DR11 puts x at about 0.6 (vdd - vsg(mfb)).
+     - bench oppoint: x and vg1 - x are @XWINDOW@.
+   * - DR11
+     - A PMOS source follower can't give the shift. At ss, -20 C and 1.08 V its own vsg of 0.6 V
+       puts x below ground, and held to 0.25 V it sits far below threshold.
+     - blocks zin, zt, noise
+     - An rppd level shift (40 bent legs, 960 kOhm) carries a replica current (vdd - vsg)/R from a
+       PMOS source into x and is bypassed by 15 pF of MIM. The source is 2.4 by 16 um because the
+       two halves' shifts set the buffer's input offset (DR17).
+     - bench oppoint (x window above), bench noise @NOISE@, bench stab pm_cb @PM_CB@.
+
+The second reading of the plan had one case, that a PMOS source follower can't give the buffer's
+0.15 to 0.25 V shift at ss, -20 C and 1.08 V. It is DR11, and the resistor shift of the first cut
+already handled it.
+
+Review of the first channel
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+   * - DR12
+     - The start-up bench judged only the outputs, while the level shift charged through 975 kOhm
+       and 15 pF and left the buffer's loop open for about 20 us.
+     - wrong figure for startup
+     - A pulse of 3.5 to 6.5 us from enable, timed by a current into 2.4 pF, switches in twenty
+       copies of the shift source and a twentieth of the shift resistor, so the shift settles with
+       a time constant of about 0.7 us. The bench also requires the shift of each side within
+       50 mV of its settled value.
+     - bench startup prints both settling times: the outputs @STARTUP_OUT@, the shift
+       @STARTUP_SHIFT@.
+   * - DR13
+     - The bias generator's cascode mrefc was 13 mV below vdsat at tt and 88 mV at fast.
+     - margin
+     - The master is a diode-connected mrefc on mref, with rcas feeding a separate diode at a
+       fifth of ibias. Every output is a count of one 2 uA finger.
+     - bench oppoint, margin_bias_mv: @BIAS_MARGIN@.
+   * - DR14
+     - The level-shift resistors were single rppd bars of 1.9 mm.
+     - blocks the layout
+     - Bent rppd of about 47 um a leg (rshift 40 legs, rreplica 16, rfast 2), with the schematic
+       written as the PCell draws them.
+     - DRC and LVS of nicbuf_cb in ``signoff run signoff/nicbuf_cb.toml``.
+   * - DR15
+     - msource was 43 mV above vdsat at ss, 1.08 V, 85 C, and zin rose to 45 Ohm there.
+     - margin, zin
+     - msource at gm/ID 7 (60 fingers of 6.69 um), rshift re-trimmed so that msink and mfb share
+       the margin at that crossing.
+     - crossings ss_low_hot and tt_low_hot: headroom @HOT_MARGIN@, zin @HOT_ZIN@.
+   * - DR16
+     - At ss with bcs passives the low range trimmed to code 15 and reached 12.371 MHz at 85 C and
+       1.08 V.
+     - margin, f3db_low
+     - A bank with 6.1 % steps reaches mid-code corners of 9.1 to 16.4 MHz with a code spare at
+       each end, and nicbuf.trim predicts the corner from the bank as drawn. The low range's drift
+       came from OTA1's output stage driving 150 Ohm, so it runs at 1.4 mA now.
+     - crossings rows f3db_high and f3db_low with 0.15 MHz to spare: @PASSIVES@.
+   * - DR17
+     - The offset loop's correction came near the end of its injection range in one mismatch draw.
+     - margin, offset
+     - The cause was the buffer's input offset, which drives current through the source's
+       1 kOhm. The level-shift source is sixteen times larger, and the low range switches in
+       thirty more injection units a side.
+     - bench offset, rows injection_high and injection_low (3 sigma of 30 draws within a third
+       of the range): @INJECTION@.
+   * - DR18
+     - The buffer's sources and sinks differed by about 20 uA a side at slow and fast, which entered
+       the TIA.
+     - technique
+     - The sources' master takes its current from the sink master, and a servo trims it from
+       single-finger copies of a source, mcg and sink a side.
+     - bench oppoint, row tia_current: @TIA@ of the 600 uA bias. Bench stab, pm_servo: @PM_SERVO@.
+
+Minor points of that review:
+
+- The cross-coupled load pairs cancel a share of their first stage's conductance that the
+  operating point sets, not a width ratio, and the comments now say so. Bench oppoint prints the
+  share, and rows share_ota1 and share_ota2 hold every one of 30 mismatch draws at tt below 0.8
+  (@SHARE@).
+- The idle trim units' plates are held at vss by a small NMOS on each switch's gate.
+- The trim bench fails when ngspice falls back to a transient operating point, as do the stab and
+  oppoint benches.
+- rcm's switch is 12.05 Ohm at ss, 1.08 V, 85 C, against its 11.54 Ohm budget. It was not widened,
+  because zt_low holds at that crossing (@RCM_ZT@).
