@@ -483,13 +483,14 @@ def draw_ota1(kit, library, schematic):
         y += row_height(width)
 
     # output sinks, cmfb pairs, cmo diode and its discharge
+    # each side's sinks in two rows, one above the other
     sinks = {}
     for side, sign in (("p", -1), ("n", 1)):
         width, length = finger("mn" + side)
         devices = {"s": ("cmi", "out" + side, "vss", "top"), "d": ("vss", "vss", "vss", "bottom")}
-        pattern = "d" + "s" * count("mn" + side) + "d"
-        sinks[side] = Row(drawing, kit, "nmos", width, length, fingers(pattern, devices), sign * 17.0, y,
-                          ["vss", "out" + side], align="right" if sign < 0 else "left")
+        pattern = "d" + "s" * (count("mn" + side) // 2) + "d"
+        sinks[side] = [Row(drawing, kit, "nmos", width, length, fingers(pattern, devices), sign * 17.0, y + level * row_height(width),
+                           ["vss", "out" + side], align="right" if sign < 0 else "left") for level in range(2)]
     cmfb = {}
     for side, sign in (("p", -1), ("n", 1)):
         width, length = finger("mcs" + side)
@@ -503,7 +504,7 @@ def draw_ota1(kit, library, schematic):
     width, length = finger("mdis")
     discharge = Row(drawing, kit, "nmos", width, length, fingers("m", {"m": ("sleep", "cmo", "vss", "bottom")}),
                     4.0, y, ["cmo", "vss"], start="cmo")
-    y += row_height(max(row.active.height for row in (*sinks.values(), *cmfb.values())))
+    y += row_height(sinks["p"][0].active.height) + row_height(max(row.active.height for row in (*sinks["p"], *cmfb.values())))
     y += TIE_SPACE - ROW_SPACE
     ties.append(Strip(drawing, kit, "ptap1", "vss", left, right, y))
     y += 1.0
@@ -516,12 +517,17 @@ def draw_ota1(kit, library, schematic):
 
     width, length = finger("mop")
     devices = {"o": ("firstp", "outp", "vdd", "top"), "n": ("firstn", "outn", "vdd", "top"), "d": ("vdd", "vdd", "vdd", "bottom")}
-    half = count("mop") // 2
+    # four rows, two of them with end dummies, give each side an even count of fingers
+    quarter = count("mop") // 4
     outputs = []
-    for pattern, start in (("o" * (half + 1) + "n" * (half + 1), "outp"), ("d" + "o" * half + "n" * half + "d", "vdd")):
+    for pattern, start in 2 * (("o" * (quarter + 1) + "n" * (quarter + 1), "outp"), ("d" + "o" * quarter + "n" * quarter + "d", "vdd")):
         outputs.append(Row(drawing, kit, "pmos", width, length, fingers(pattern, devices), 0, y,
                            ["vdd", ("outp", "outn")], align="centre", start=start))
         y += row_height(width)
+        if len(outputs) == 2:
+            y += TIE_SPACE - ROW_SPACE
+            Strip(drawing, kit, "ntap1", "vdd", left, right, y)
+            y += 1.0 + TIE_SPACE + Row.GATE_GAP * 2 + Row.BAR
 
     width, length = finger("mlp")
     devices = {"a": ("firstcm", "firstp", "vdd", "top"), "b": ("firstcm", "firstn", "vdd", "top"), "d": ("vdd", "vdd", "vdd", "bottom")}
@@ -589,7 +595,7 @@ def draw_ota1(kit, library, schematic):
         drawing.bar("cmtail" + side, cmfb[side].bands["cmtail" + side][0].cy, 0.5)
         column("first" + side, sign * 6.0, 0.5, y1=jumper[side] + 0.15)
         column("out" + side, sign * 19.2, 0.5, y1=top + 0.9)
-        column("out" + side, sign * 10.25, 0.4, y0=cmfb[side].active.y1, y1=outputs[1].active.y1)
+        column("out" + side, sign * 10.25, 0.4, y0=cmfb[side].active.y1, y1=outputs[-1].active.y1)
         column("cmsense", sign * 9.6, 0.4)
         column("cmref", sign * 8.03, 0.4, y0=cmfb[side].bands["cmref"][0].y0, y1=diodes.bands["cmref"][0].cy + 0.25)
         column("cmref", sign * 2.0, 0.4, y0=diodes.active.y0 - 1.0)
@@ -597,7 +603,7 @@ def draw_ota1(kit, library, schematic):
         column("vdd", sign * 11.0, 0.4, y0=diodes.active.y0 - 1.0, y1=diodes.active.y1)
         column("cmi", sign * 24.0, 0.5)
         for x in (29.0, 21.0):
-            column("vss", sign * x, 0.5, y0=sinks[side].active.y0 - 1.0, y1=ties[2].strap.y1)
+            column("vss", sign * x, 0.5, y0=sinks[side][0].active.y0 - 1.0, y1=ties[2].strap.y1)
         column("first" + side, sign * 25.8, 0.5, y0=cross[side].active.y0)
         column("first" + other, sign * 26.5, 0.5, y0=cross[side].active.y1, y1=jumper[other] + 0.15)
         column("vdd", sign * 28.0, 0.5, y0=ties[3].strap.y0)
@@ -605,7 +611,7 @@ def draw_ota1(kit, library, schematic):
         column("vdd", sign * 4.8, 0.5, y0=ties[4].strap.y0, y1=ties[5].strap.y1)
     drawing.bar("cmref", diodes.bands["cmref"][0].cy, 0.5)
     drawing.bar("vcm", cmfb["p"].bars["vcm"][0].cy, 0.3)
-    drawing.bar("cmi", sinks["p"].bars["cmi"][0].cy, 0.3)
+    drawing.bar("cmi", sinks["p"][0].bars["cmi"][0].cy, 0.3)
     drawing.bar("firstp", cross["p"].bands["firstp"][0].cy, 0.5)
     drawing.bar("firstn", cross["n"].bands["firstn"][0].cy, 0.5)
     drawing.bar("firstp", jumper["p"], 0.3)
@@ -675,7 +681,7 @@ def draw_ota1(kit, library, schematic):
         drawing.stack(METAL4, METAL5, tab.grown(-0.1))
 
         rsense_cell = kit.cell("rppd", w=f"{rsense.length('w'):.3f}u", l=f"{rsense.length('l'):.3f}u", b=0)
-        x = sign * 38.5 - rsense.length("w") / 2
+        x = sign * (ccomp + 4.0) - rsense.length("w") / 2
         drawing.place(rsense_cell, x, sense_bottom)
         heads = sorted(shapes_on(rsense_cell, METAL1), key=lambda box: box.y0)
         lower = heads[0].moved(x, sense_bottom)
@@ -706,7 +712,7 @@ def draw_ota1(kit, library, schematic):
     on_column("outp", -19.2, top)
     on_column("outn", 19.2, top)
     on_column("cmo", -3.53, 60.0)
-    on_column("cmi", -24.0, sinks["p"].bars["cmi"][0].cy)
+    on_column("cmi", -24.0, sinks["p"][0].bars["cmi"][0].cy)
     on_column("ib", 2.5, bias.bars["ib"][0].cy)
     on_column("vcm", -8.03, cmfb["p"].bars["vcm"][0].cy)
     drawing.label("vdd", METAL2, Box(-1.0, ties[5].strap.y0, 1.0, ties[5].strap.y1))
