@@ -1,5 +1,4 @@
 .subckt nicbuf_cb inp inn outp outn drivep driven gatep gaten servo pbias ib vcm en vdd vss
-.include wires/cb.sp
 
 * the buffer loop (drive to gate) and the servo loop (servo to pbias) are closed in the parent,
 * so that the stability bench can open them

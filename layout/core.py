@@ -167,16 +167,24 @@ class Drawing:
         self.cell = gdstk.Cell(name)
         library.add(self.cell)
         self.taps = {}
+        self.owner = None
+        self.owned = []
 
     def rect(self, layer, box):
         box = Box(snap(box.x0), snap(box.y0), snap(box.x1), snap(box.y1))
         if box.width <= 0 or box.height <= 0:
             raise ValueError(f"empty shape on {layer}: {box}")
         self.cell.add(gdstk.rectangle((box.x0, box.y0), (box.x1, box.y1), layer=layer[0], datatype=layer[1]))
+        if self.owner is not None:
+            self.owned.append((layer, box, self.owner))
         return box
 
-    def place(self, child, x, y):
-        self.cell.add(gdstk.Reference(child, (snap(x), snap(y))))
+    def place(self, child, x, y, mirror=False):
+        """A reference at (x, y), or one mirrored about the y axis through x."""
+        if mirror:
+            self.cell.add(gdstk.Reference(child, (snap(x), snap(y)), rotation=math.pi, x_reflection=True))
+        else:
+            self.cell.add(gdstk.Reference(child, (snap(x), snap(y))))
 
     def tap(self, net, layer, box):
         self.taps.setdefault(net, []).append((layer, box))
@@ -266,8 +274,11 @@ class Row:
     BAR = 0.40
     CONTACT = 0.16
 
-    def __init__(self, drawing, kit, kind, width, length, fingers, x, y, bands, align="left", start=None):
+    def __init__(self, drawing, kit, kind, width, length, fingers, x, y, bands, align="left", start=None,
+                 gate_gap=GATE_GAP, tab=0.0):
         self.drawing = drawing
+        self.gate_gap = gate_gap
+        self.tab = tab
         self.width = width
         self.length = length
         self.fingers = fingers
@@ -286,10 +297,16 @@ class Row:
         if len(self.stripes) != count + 1 or len(self.gates) != count:
             raise RuntimeError(f"unexpected {kind} pcell: {len(self.stripes)} stripes, {len(self.gates)} gates")
 
-        self.nets = self.stripe_nets(start)
+        try:
+            self.nets = self.stripe_nets(start)
+        except ValueError:
+            if start is not None:
+                raise
+            self.nets = self.stripe_nets(self.fingers[0].drain)
         self.bands = {}
         self.bars = {}
-        self.draw_bands(bands)
+        if bands is not None:
+            self.draw_bands(bands)
         self.draw_gates()
 
     def stripe_nets(self, start):
@@ -360,6 +377,9 @@ class Row:
                 item[1] = self.gates[item[3][-1]][1]
         for side, items in spans.items():
             items.sort()
+            if self.tab:
+                items[0][0] = min(items[0][0], self.active.x0) - self.tab
+                items[-1][1] = max(items[-1][1], self.active.x1) + self.tab
             for item in items:
                 item[0] -= max(0.0, 0.07 - (self.length - self.CONTACT) / 2)
                 item[1] += max(0.0, 0.07 - (self.length - self.CONTACT) / 2)
@@ -370,13 +390,13 @@ class Row:
                     raise ValueError(f"gate bars {before[2]} and {after[2]} overlap on the {side}")
             for x0, x1, net, indices in items:
                 if side == "top":
-                    edge = self.active.y1 + self.GATE_GAP
-                    bar = Box(x0, edge + self.GATE_GAP, x1, edge + self.GATE_GAP + self.BAR)
-                    reach = [Box(self.gates[i][0], edge - 0.01, self.gates[i][1], bar.y0) for i in indices]
+                    edge = self.active.y1 + self.gate_gap
+                    bar = Box(x0, edge + self.gate_gap, x1, edge + self.gate_gap + self.BAR)
+                    reach = [Box(self.gates[i][0], self.active.y1 + self.GATE_GAP - 0.01, self.gates[i][1], bar.y0) for i in indices]
                 else:
-                    edge = self.active.y0 - self.GATE_GAP
-                    bar = Box(x0, edge - self.GATE_GAP - self.BAR, x1, edge - self.GATE_GAP)
-                    reach = [Box(self.gates[i][0], bar.y1, self.gates[i][1], edge + 0.01) for i in indices]
+                    edge = self.active.y0 - self.gate_gap
+                    bar = Box(x0, edge - self.gate_gap - self.BAR, x1, edge - self.gate_gap)
+                    reach = [Box(self.gates[i][0], bar.y1, self.gates[i][1], self.active.y0 - self.GATE_GAP + 0.01) for i in indices]
                 self.drawing.rect(GATPOLY, bar)
                 for box in reach:
                     self.drawing.rect(GATPOLY, box)
@@ -730,8 +750,605 @@ def draw_ota1(kit, library, schematic):
     return drawing.cell
 
 
+# placement and routing of the buffer and bias cells
+#
+# every net rises on a metal3 stub from each stripe, gate bar or resistor head to its own
+# metal4 track in the channel beside its row, and the track runs out to the net's metal3
+# trunk at the side of the cell
+
+STUB = 0.26
+SPACE = 0.21
+TRACK = 0.3
+TRACK_PITCH = 0.6
+TRUNK = 0.5
+TRUNK_PITCH = 1.0
+TAB = 1.0
+SEGMENT_GAP = 2.6
+MIM_MARGIN = 0.6
+
+
+@dataclasses.dataclass
+class Segment:
+    kind: str
+    width: float
+    length: float
+    pattern: str
+    devices: dict
+    start: str = None
+
+
+@dataclasses.dataclass
+class Pin:
+    net: str
+    layer: tuple
+    box: Box
+    fixed: bool
+
+
+def distance(a, b):
+    dx = max(0.0, b.x0 - a.x1, a.x0 - b.x1)
+    dy = max(0.0, b.y0 - a.y1, a.y0 - b.y1)
+    return math.hypot(dx, dy)
+
+
+class Floor:
+    """Rows of devices stacked upwards with their channels, trunks at both sides, ties and wells."""
+
+    def __init__(self, drawing, kit, sides):
+        self.drawing = drawing
+        self.kit = kit
+        self.sides = sides
+        self.y = 0.0
+        self.reach = []
+        self.straps = []
+        self.ties = []
+        self.wells = []
+        self.extent = [0.0, 0.0]
+        self.trunks = {}
+        self.stubs = {}
+
+    def side(self, net, x):
+        return self.sides.get(net) or ("left" if x < 0 else "right")
+
+    def widen(self, x0, x1):
+        self.extent = [min(self.extent[0], x0), max(self.extent[1], x1)]
+
+    def active_width(self, segment):
+        count = len(segment.pattern)
+        cell = self.kit.cell(segment.kind, w=f"{segment.width * count:.3f}u", l=f"{segment.length:.3f}u", ng=count)
+        return max(shapes_on(cell, ACTIV), key=lambda box: box.width * box.height).width
+
+    def tie(self, kind):
+        self.y += TIE_SPACE
+        self.ties.append((kind, "vss" if kind == "ptap1" else "vdd", self.y))
+        self.y += 1.0 + TIE_SPACE
+
+    def well(self, begin):
+        if begin:
+            self.wells.append([self.y, None])
+        else:
+            self.wells[-1][1] = self.y
+
+    def strip(self, segments, gap=SEGMENT_GAP, channel=True):
+        """Segments side by side, centred on the cell's axis, each a kit pcell; returns the rows."""
+        gate_gaps = [0.5 if segment.width < 0.6 else Row.GATE_GAP for segment in segments]
+        zone = max(2 * value + Row.BAR for value in gate_gaps) + 0.2
+        middle = self.y + zone + max(segment.width for segment in segments) / 2
+        widths = [self.active_width(segment) for segment in segments]
+        x = -(sum(widths) + gap * (len(segments) - 1)) / 2
+        rows = []
+        for segment, width, gate_gap in zip(segments, widths, gate_gaps):
+            rows.append(Row(self.drawing, self.kit, segment.kind, segment.width, segment.length,
+                            fingers(segment.pattern, segment.devices), x, middle - segment.width / 2, None,
+                            start=segment.start, gate_gap=gate_gap, tab=TAB))
+            x += width + gap
+        self.widen(rows[0].active.x0 - TAB - 1.0, rows[-1].active.x1 + TAB + 1.0)
+        self.y = middle + max(segment.width for segment in segments) / 2 + zone
+        if channel:
+            self.channel(rows)
+        return rows
+
+    def channel(self, below=(), above=(), base=None, pins_below=(), pins_above=()):
+        """Stubs from every stripe, gate bar and extra pin of the rows below and above to one
+        metal4 track a net between them; returns the tracks."""
+        def row_pins(rows, rising):
+            pins = []
+            for row in rows:
+                banded = getattr(row, "banded", ())
+                for stripe, net in zip(row.stripes, row.nets):
+                    if net not in banded:
+                        pins.append(Pin(net, METAL1, Box(stripe.cx - STUB / 2, stripe.cy - 0.15, stripe.cx + STUB / 2, stripe.cy + 0.15), True))
+                for net in banded:
+                    # one metal2 band along the channel's edge of the row, in place of a stub a stripe
+                    y = row.active.y1 - 0.3 if rising else row.active.y0 + 0.3
+                    xs = [stripe.cx for stripe, each in zip(row.stripes, row.nets) if each == net]
+                    self.drawing.owner = net
+                    for x in xs:
+                        pad = Box(x - STUB / 2, y - 0.15, x + STUB / 2, y + 0.15)
+                        self.drawing.rect(METAL1, pad.grown(0, 0.03))
+                        self.drawing.cuts(VIA1, pad)
+                    band = self.drawing.rect(METAL2, Box(min(xs) - STUB / 2, y - 0.15, max(xs) + STUB / 2, y + 0.15))
+                    self.drawing.owner = None
+                    pins.append(Pin(net, METAL2, band, False))
+                for net, bars in row.bars.items():
+                    pins += [Pin(net, METAL1, bar, False) for bar in bars]
+            return pins
+
+        pins = [(pin, True) for pin in row_pins(below, True) + list(pins_below)]
+        pins += [(pin, False) for pin in row_pins(above, False) + list(pins_above)]
+        if base is None:
+            base = max(pin.box.y1 for pin, rising in pins if rising) + 0.6
+
+        # tracks first: nets reached only from below lowest, then those reached from both sides,
+        # then those reached only from above, so that stubs from opposite sides never overlap
+        spans, rises = {}, {}
+        for pin, rising in pins:
+            span = spans.setdefault(pin.net, [pin.box.x0, pin.box.x1])
+            span[0], span[1] = min(span[0], pin.box.x0), max(span[1], pin.box.x1)
+            rises.setdefault(pin.net, set()).add(rising)
+        track_of, count = {}, 0
+        for category in ({True}, {True, False}, {False}):
+            order = []
+            for net, (x0, x1) in spans.items():
+                if rises[net] != category:
+                    continue
+                side = self.side(net, (x0 + x1) / 2)
+                low = -math.inf if side in ("left", "both") else x0
+                high = math.inf if side in ("right", "both") else x1
+                order.append((low, high, net))
+            order.sort(key=lambda item: (item[0], item[1]))
+            ends = []
+            for low, high, net in order:
+                for index, end in enumerate(ends):
+                    if end + 1.0 < low:
+                        ends[index] = high
+                        track_of[net] = count + index
+                        break
+                else:
+                    track_of[net] = count + len(ends)
+                    ends.append(high)
+            count += len(ends)
+
+        def centre(net):
+            return base + TRACK_PITCH * track_of[net] + TRACK / 2
+
+        def reach(pin, x, rising):
+            if rising:
+                return Box(x - STUB / 2, pin.box.cy - 0.3, x + STUB / 2, centre(pin.net) + TRACK / 2)
+            return Box(x - STUB / 2, centre(pin.net) - TRACK / 2, x + STUB / 2, pin.box.cy + 0.3)
+
+        taken = []
+        fillers = []
+
+        def clear(net, box):
+            """Whether a stub fits; a stub of the same net closer than the spacing gets a filler between them."""
+            joins = []
+            for other_net, other in taken:
+                gap = distance(box, other)
+                if gap >= SPACE - 1e-6 or (other_net == net and gap <= 1e-6):
+                    continue
+                if other_net != net:
+                    return False
+                y0, y1 = max(box.y0, other.y0), min(box.y1, other.y1)
+                if y1 - y0 < 0.3:
+                    return False
+                joins.append(Box(min(box.x1, other.x1), y0, max(box.x0, other.x0), y1))
+            for join in joins:
+                if any(distance(join, other) < SPACE - 1e-6 for other_net, other in taken if other_net != net):
+                    return False
+            fillers.extend((net, join) for join in joins)
+            return True
+
+        stubs = []
+        for pin, rising in sorted(pins, key=lambda item: not item[0].fixed):
+            if pin.fixed:
+                candidates = [pin.box.cx]
+            else:
+                low, high = pin.box.x0 + STUB / 2, pin.box.x1 - STUB / 2
+                steps = int(round((high - low) / GRID))
+                candidates = [snap(low + GRID * step) for step in range(steps + 1)]
+                if self.side(pin.net, pin.box.cx) == "right":
+                    candidates.reverse()
+            for x in candidates:
+                box = reach(pin, x, rising)
+                if clear(pin.net, box):
+                    taken.append((pin.net, box))
+                    stubs.append((pin, x, rising))
+                    break
+            else:
+                blockers = sorted({net for net, other in taken if net != pin.net and distance(reach(pin, candidates[0], rising), other) < SPACE})
+                raise ValueError(f"no room for a stub of {pin.net} at {pin.box.cx:.2f}, {pin.box.cy:.2f}, blocked by {', '.join(blockers)}")
+        taken.extend(fillers)
+        for net, join in fillers:
+            self.drawing.owner = net
+            self.drawing.rect(METAL3, join)
+            self.drawing.owner = None
+        spans = {}
+        for pin, x, _ in stubs:
+            span = spans.setdefault(pin.net, [x, x])
+            span[0], span[1] = min(span[0], x), max(span[1], x)
+
+        cuts = {}
+        for pin, x, rising in stubs:
+            net = pin.net
+            self.drawing.owner = net
+            pad = Box(x - STUB / 2, pin.box.cy - 0.15, x + STUB / 2, pin.box.cy + 0.15)
+            if pin.layer == METAL1:
+                self.drawing.rect(METAL1, pad.grown(0, 0.03))
+                self.drawing.cuts(VIA1, pad)
+                self.drawing.rect(METAL2, pad.grown(0, 0.13))
+            self.drawing.cuts(VIA2, pad)
+            if rising:
+                stub = self.drawing.rect(METAL3, Box(pad.x0, pad.y0, pad.x1, centre(net) + TRACK / 2))
+            else:
+                stub = self.drawing.rect(METAL3, Box(pad.x0, centre(net) - TRACK / 2, pad.x1, pad.y1))
+            # stubs joined by a filler share one cut
+            if all(abs(x - other) >= VIA_SIZE + VIA_SPACE for other in cuts.setdefault(net, [])):
+                self.drawing.cuts(VIA3, Box(pad.x0, centre(net) - TRACK / 2, pad.x1, centre(net) + TRACK / 2))
+                cuts[net].append(x)
+            self.drawing.owner = None
+            self.stubs.setdefault(net, []).append(stub)
+        tracks = {}
+        for net, (x0, x1) in spans.items():
+            box = Box(x0 - STUB / 2, centre(net) - TRACK / 2, x1 + STUB / 2, centre(net) + TRACK / 2)
+            self.drawing.owner = net
+            tracks[net] = self.drawing.rect(METAL4, box)
+            self.drawing.owner = None
+            if self.sides.get(net) != "local":
+                self.lead(net, box)
+        self.y = max(self.y, base + count * TRACK_PITCH + 0.3)
+        return tracks
+
+    def lead(self, net, box):
+        """A metal4 piece that finish() extends to the net's trunk or trunks."""
+        side = self.side(net, box.cx)
+        for each in (("left", "right") if side == "both" else (side,)):
+            self.reach.append((net, each, box))
+
+    def resistor(self, resistor, x, y, mirror=False):
+        """A kit rppd whose outline starts at x, with its heads' row at y; returns the heads as pins, and the outline."""
+        cell = self.kit.cell("rppd", w=f"{resistor.length('w'):.3f}u", l=f"{resistor.length('l'):.3f}u",
+                             b=int(resistor.params.get("b", "0")))
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        heads = sorted(shapes_on(cell, METAL1), key=lambda box: (box.y0, box.x0))[:2]
+        if mirror:
+            origin = x + x1
+            heads = [Box(origin - head.x1, head.y0, origin - head.x0, head.y1) for head in heads]
+        else:
+            origin = x - x0
+            heads = [head.moved(origin, 0) for head in heads]
+        self.drawing.place(cell, origin, y, mirror=mirror)
+        heads = sorted((head.moved(0, y) for head in heads), key=lambda box: box.x0)
+        if mirror:
+            heads.reverse()
+        self.widen(x - 1.0, x + x1 - x0 + 1.0)
+        return [Pin(net, METAL1, head, False) for net, head in zip(resistor.nets[:2], heads)], Box(x, y + y0, x + x1 - x0, y + y1)
+
+    def capacitor(self, side, x, y, bottom):
+        """A square cap_cmim with its MIM's lower left corner at (x, y); returns the Metal5 plate and the TopMetal1."""
+        cell = self.kit.cell("cmim", w=f"{side:.3f}u", l=f"{side:.3f}u")
+        self.drawing.place(cell, x, y)
+        plate = Box(x - MIM_MARGIN, y - MIM_MARGIN, x + side + MIM_MARGIN, y + side + MIM_MARGIN)
+        self.drawing.owned.append((METAL5, plate, bottom))
+        self.widen(plate.x0, plate.x1)
+        top = max(shapes_on(cell, TOPMETAL1), key=lambda box: box.width * box.height).moved(x, y)
+        return plate, top
+
+    def plate_pin(self, net, x, y):
+        """Via4 from a bottom plate down to a metal4 pad at (x, y), led to the trunk."""
+        box = Box(x - 0.5, y - 0.25, x + 0.5, y + 0.25)
+        self.drawing.owner = net
+        self.drawing.cuts(VIA4, box)
+        self.drawing.rect(METAL4, box)
+        self.drawing.owner = None
+        self.lead(net, box)
+
+    def island(self, net, tab, island):
+        """A TopMetal1 tab from a top plate to a Metal5 island, then down to a metal4 pad, led to the trunk."""
+        self.drawing.rect(TOPMETAL1, tab)
+        self.drawing.owner = net
+        self.drawing.rect(METAL5, island)
+        self.drawing.owner = None
+        self.drawing.cuts(TOPVIA1, island.grown(-0.6), size=0.42, space=0.42)
+        self.plate_pin(net, island.cx, island.cy)
+        self.widen(min(tab.x0, island.x0), max(tab.x1, island.x1))
+
+    def finish(self, labels):
+        """Trunks at both sides, ties and wells across the cell, labels on the trunks, then a spacing check."""
+        left_edge, right_edge = self.extent
+        for kind, net, y in self.ties:
+            self.straps.append((net, y))
+        items = {}
+        for net, side, box in self.reach:
+            items.setdefault((net, side), []).append(box)
+        for net, y in self.straps:
+            for side in ("left", "right"):
+                items.setdefault((net, side), []).append(Box(0, y, 0, y + 1.0))
+        trunks = {}
+        for side in ("left", "right"):
+            sign = -1 if side == "left" else 1
+            edge = left_edge if side == "left" else right_edge
+            keys = sorted((key for key in items if key[1] == side and key[0] not in ("vdd", "vss")),
+                          key=lambda key: min(box.y0 for box in items[key]))
+            ends = []
+            for key in keys:
+                low = min(box.y0 for box in items[key])
+                high = max(box.y1 for box in items[key])
+                low = min(low, high - 1.0)
+                for index, end in enumerate(ends):
+                    if end + 1.0 < low:
+                        ends[index] = high
+                        break
+                else:
+                    index = len(ends)
+                    ends.append(high)
+                trunks[key] = (edge + sign * (1.0 + TRUNK_PITCH * index), min(low, high - 1.0), high, TRUNK)
+            # power trunks are wider and run outside the others
+            outer = edge + sign * TRUNK_PITCH * len(ends)
+            for offset, net in ((1.0, "vss"), (2.5, "vdd")):
+                if (net, side) in items:
+                    boxes = items[(net, side)]
+                    trunks[(net, side)] = (outer + sign * offset, min(box.y0 for box in boxes), max(box.y1 for box in boxes), 1.0)
+        xs = [x for x, *_ in trunks.values()]
+        cell_left, cell_right = min(xs + [left_edge]) - 2.0, max(xs + [right_edge]) + 2.0
+
+        for (net, side), (x, low, high, width) in trunks.items():
+            self.drawing.owner = net
+            trunk = self.drawing.rect(METAL3, Box(x - width / 2, low, x + width / 2, high))
+            for box in items[(net, side)]:
+                if box.width == 0:
+                    self.drawing.cuts(VIA2, Box(trunk.x0, box.y0 + 0.1, trunk.x1, box.y1 - 0.1))
+                    continue
+                bar = Box(min(box.x0, trunk.x0), box.y0, max(box.x1, trunk.x1), box.y1)
+                self.drawing.rect(METAL4, bar)
+                self.drawing.cuts(VIA3, Box(trunk.x0, box.y0, trunk.x1, box.y1).grown(-0.05, 0))
+            self.drawing.owner = None
+            self.trunks.setdefault(net, []).append(trunk)
+
+        for kind, net, y in self.ties:
+            self.drawing.owner = net
+            Strip(self.drawing, self.kit, kind, net, cell_left, cell_right, y)
+            self.drawing.owner = None
+        for y0, y1 in self.wells:
+            self.drawing.rect(NWELL, Box(cell_left - 1.0, y0, cell_right + 1.0, y1))
+
+        for net in labels:
+            wire = self.trunks[net][0] if net in self.trunks else max(self.stubs[net], key=lambda box: box.height)
+            middle = snap(wire.cy)
+            self.drawing.label(net, METAL3, Box(wire.x0, middle - 0.25, wire.x1, middle + 0.25))
+        missing = set(self.trunks) - set(labels)
+        if missing:
+            raise ValueError(f"nets without a label: {sorted(missing)}")
+        check(self.drawing.owned)
+
+
+def check(owned):
+    """Shorts and spacing between the wiring drawn here, before the kit's decks see it."""
+    for layer in (METAL2, METAL3, METAL4, METAL5):
+        shapes = sorted(((box, net) for shape_layer, box, net in owned if shape_layer == layer), key=lambda item: item[0].x0)
+        for index, (box, net) in enumerate(shapes):
+            for other, other_net in shapes[index + 1:]:
+                if other.x0 > box.x1 + SPACE:
+                    break
+                gap = distance(box, other)
+                if gap < SPACE - 1e-6 and (other_net != net or gap > 1e-6):
+                    raise ValueError(f"layer {layer}: {net} at {box} and {other_net} at {other} are {gap:.3f} apart")
+
+
+def draw_cb(kit, library, schematic):
+    sizes = read_schematic(schematic)
+    drawing = Drawing("nicbuf_cb", library)
+    sides = {net: "local" for net in ("gatep", "gaten", "drivep", "driven")}
+    sides.update({net: "both" for net in ("vdd", "vss", "nbias", "pbias", "sense", "replica", "fast_gate", "fast", "ib")})
+    sides.update({net: "left" for net in ("inp", "outp", "shift_p", "sense_p", "fast_return_p",
+                                         "servo", "servo_up", "servo_down", "servo_mirror", "servo_tail", "vcm",
+                                         "timer", "expired", "en")})
+    sides.update({net: "right" for net in ("inn", "outn", "shift_n", "sense_n", "fast_return_n",
+                                          "replica_return", "fast_b", "off_b")})
+    floor = Floor(drawing, kit, sides)
+
+    def segment(name, pattern, devices, start=None):
+        device = sizes[name]
+        width = snap(device.length("w") / int(device.params["ng"]))
+        return Segment("nmos" if device.model.endswith("nmos") else "pmos", width, device.length("l"), pattern, devices, start)
+
+    def units(order, letters):
+        return "".join(letter * 2 for letter in order)
+
+    # shift resistors, their channel below
+    resistors = [sizes[name] for name in ("rshiftp", "rfastp", "rreplica", "rfastn", "rshiftn")]
+    cells = [kit.cell("rppd", w=f"{item.length('w'):.3f}u", l=f"{item.length('l'):.3f}u", b=int(item.params["b"])) for item in resistors]
+    widths = [cell.bounding_box()[1][0] - cell.bounding_box()[0][0] for cell in cells]
+    gap = 3.0
+    x = -(sum(widths) + gap * (len(widths) - 1)) / 2
+    heads = []
+    top = 0.0
+    nets = {net for resistor in resistors for net in resistor.nets[:2]}
+    row = 0.6 + len(nets) * TRACK_PITCH + 1.5
+    for index, (resistor, width) in enumerate(zip(resistors, widths)):
+        pins, outline = floor.resistor(resistor, x, row, mirror=index > 2)
+        heads += pins
+        top = max(top, outline.y1)
+        x += width + gap
+    floor.channel(base=0.6, pins_above=heads)
+    floor.y = top + 1.0
+
+    # sinks, sources of the halves interleaved in units of two fingers
+    sink = {
+        "a": ("nbias", "inp", "vss", "top"), "b": ("nbias", "inn", "vss", "top"), "d": ("vss", "vss", "vss", "bottom"),
+        "s": ("nbias", "sense_p", "vss", "top"), "t": ("nbias", "sense_n", "vss", "top"),
+        "n": ("nbias", "nbias", "vss", "top"), "i": ("nbias", "pbias", "vss", "top"), "e": ("nbias", "replica_return", "vss", "top"),
+        "f": ("nbias", "drivep", "vss", "top"), "g": ("nbias", "driven", "vss", "top"),
+    }
+    floor.tie("ptap1")
+    for order, left, right in (("abba" * 4, "ds", "td"), ("baab" * 3 + "ba", "dnn", "iid"), ("abba" * 3 + "ab", "de", None), ("baab" * 4, None, None)):
+        parts = []
+        if left:
+            parts.append(segment("msensesinkp" if left == "ds" else "mndiode" if left == "dnn" else "menable", left, sink))
+        parts.append(segment("msinkp", "d" + units(order, "ab") + "d", sink))
+        if right:
+            parts.append(segment("msensesinkn" if right == "td" else "mtie", right, sink))
+        floor.strip(parts)
+        floor.tie("ptap1")
+
+    # servo amplifier and start-up logic
+    small = {
+        "f": ("fast", "fast_return_p", "inp", "top"), "g": ("fast", "fast_return_n", "inn", "top"),
+        "t": ("nbias", "servo_tail", "vss", "top"),
+        "p": ("sense", "servo_up", "servo_tail", "top"), "q": ("vcm", "servo_down", "servo_tail", "top"),
+        "m": ("servo_mirror", "servo_mirror", "vss", "top"), "o": ("servo_mirror", "servo", "vss", "top"),
+        "r": ("nbias", "timer", "vss", "top"), "e": ("timer", "expired", "vss", "top"),
+        "a": ("expired", "fast", "vss", "top"), "b": ("fast", "fast_b", "vss", "top"), "c": ("fast_b", "off_b", "vss", "top"),
+        "s": ("fast", "replica", "fast_gate", "top"),
+    }
+    floor.strip([segment("mfastswp", "ff", small, start="inp"), segment("mservotail", "ttt", small),
+                 segment("mservop", "pq", small), segment("mservomirrord", "mo", small), segment("mtimer", "r", small),
+                 segment("mexpiredn", "e", small), segment("mfastonn", "a", small), segment("mfastbn", "b", small),
+                 segment("moffbn", "c", small), segment("mfastpassn", "s", small), segment("mfastswn", "gg", small, start="inn")])
+    floor.tie("ptap1")
+
+    # buffer loop: common-gate pair with the servo's copies outside and the feedback sinks inside, then
+    # the feedback stages above, all into one channel, so that drive and gate stay short
+    gates = {"c": ("gatep", "outp", "inp", "top"), "k": ("gaten", "outn", "inn", "top"),
+             "x": ("gatep", "sense", "sense_p", "top"), "y": ("gaten", "sense", "sense_n", "top")}
+    gates.update({key: sink[key] for key in "dfg"})
+    loop = floor.strip([segment("msensecgp", "x", gates), segment("mcgp", "c" * 22, gates), segment("mfbsinkp", "d" + "f" * 13, gates),
+                        segment("mfbsinkn", "g" * 13 + "d", gates), segment("mcgn", "k" * 22, gates), segment("msensecgn", "y", gates)],
+                       channel=False)
+    base = floor.y + 0.3
+    floor.y = base + 16 * TRACK_PITCH + 1.0
+    floor.well(True)
+    feedback = {
+        "f": ("shift_p", "drivep", "vdd", "top"), "g": ("shift_n", "driven", "vdd", "top"), "d": ("vdd", "vdd", "vdd", "bottom"),
+        "i": ("ib", "ib", "vdd", "top"), "n": ("ib", "nbias", "vdd", "top"),
+    }
+    stages = floor.strip([segment("mfbp", "d" + "f" * 30 + "d", feedback), segment("mfbn", "d" + "g" * 30 + "d", feedback)],
+                         channel=False)
+    stages[0].banded, stages[1].banded = ("drivep",), ("driven",)
+    tracks = floor.channel(below=loop, above=stages, base=base)
+    floor.y = stages[0].active.y1 + 2.0
+    floor.tie("ntap1")
+
+    # compensation capacitors over the channel, each island on its gate's track
+    comp_side = sizes["ccompp"].length("w")
+    for sign, side in ((-1, "p"), (1, "n")):
+        track = tracks["gate" + side]
+        island = Box(track.cx - 1.5, track.cy - 1.5, track.cx + 1.5, track.cy + 1.5)
+        outer = island.x0 - 0.8 if sign < 0 else island.x1 + 0.8
+        x = outer - MIM_MARGIN - comp_side if sign < 0 else outer + MIM_MARGIN
+        plate, top_metal = floor.capacitor(comp_side, x, track.cy - comp_side / 2, "vss")
+        if sign < 0:
+            tab = Box(top_metal.x1 - 2.0, island.y0 - 0.2, island.x1, island.y1 + 0.2)
+        else:
+            tab = Box(island.x0, island.y0 - 0.2, top_metal.x0 + 2.0, island.y1 + 0.2)
+        drawing.rect(TOPMETAL1, tab)
+        drawing.owner = "gate" + side
+        drawing.rect(METAL5, island)
+        drawing.owner = None
+        drawing.cuts(TOPVIA1, island.grown(-0.6), size=0.42, space=0.42)
+        drawing.cuts(VIA4, Box(track.cx - 0.15, track.y0, track.cx + 0.15, track.y1))
+        ground = tracks["vss"]
+        drawing.cuts(VIA4, Box(plate.cx - 0.5, ground.y0, plate.cx + 0.5, ground.y1))
+
+    # sources interleaved, with the servo's copies and the source master beside them
+    source = {
+        "a": ("pbias", "outp", "vdd", "top"), "b": ("pbias", "outn", "vdd", "top"), "d": ("vdd", "vdd", "vdd", "bottom"),
+        "s": ("pbias", "sense", "vdd", "top"), "m": ("pbias", "pbias", "vdd", "top"),
+    }
+    for order, left, right in (("abba" * 5, "ds", "sd"), ("baab" * 5, "dmm", "dd"), ("abba" * 5, None, None)):
+        parts = []
+        if left:
+            parts.append(segment("msensesourcep" if left == "ds" else "mpmaster", left, source))
+        parts.append(segment("msourcep", "d" + units(order, "ab") + "d", source))
+        if right:
+            parts.append(segment("msensesourcen" if right == "sd" else "mpmaster", right, source))
+        floor.strip(parts)
+        floor.tie("ntap1")
+
+    # shift mirror: the replica between the two shift sources, then the fast sources
+    shift = {
+        "s": ("replica", "shift_p", "vdd", "top"), "t": ("replica", "shift_n", "vdd", "top"), "r": ("replica", "replica", "vdd", "top"),
+        "x": ("fast_gate", "shift_p", "vdd", "top"), "y": ("fast_gate", "shift_n", "vdd", "top"),
+    }
+    floor.strip([segment("mreplica", "srrrrt", shift, start="shift_p")])
+    for index in range(5):
+        floor.strip([segment("mfastp", "xxxxyyyy", shift, start="vdd")])
+        if index % 2 == 1:
+            floor.tie("ntap1")
+    floor.tie("ntap1")
+
+    # servo mirrors, bias diode and start-up logic
+    mirrors = {
+        "u": ("servo_up", "servo_up", "vdd", "top"), "v": ("servo_up", "servo", "vdd", "top"),
+        "w": ("servo_down", "servo_down", "vdd", "top"), "z": ("servo_down", "servo_mirror", "vdd", "top"),
+        "d": ("vdd", "vdd", "vdd", "bottom"),
+        "r": ("en", "timer", "vdd", "top"), "e": ("timer", "expired", "vdd", "top"),
+        "a": ("expired", "fast", "vdd", "top"), "b": ("fast", "fast_b", "vdd", "top"), "c": ("fast_b", "off_b", "vdd", "top"),
+        "p": ("fast_b", "replica", "fast_gate", "top"), "o": ("off_b", "fast_gate", "vdd", "top"),
+        "i": ("ib", "ib", "vdd", "top"), "n": ("ib", "nbias", "vdd", "top"),
+    }
+    floor.strip([segment("mservoupd", "d" + "uuvvvvuu" + "d", mirrors), segment("mdiode", "d" + "iinnnnii" + "d", mirrors),
+                 segment("mtimerreset", "r", mirrors),
+                 segment("mexpiredp", "e", mirrors), segment("mfastonp", "a", mirrors), segment("mfastbp", "b", mirrors),
+                 segment("moffbp", "c", mirrors), segment("mfastpassp", "p", mirrors), segment("mfastoff", "o", mirrors),
+                 segment("mservodownd", "d" + "wwzzzzww" + "d", mirrors)])
+    floor.tie("ntap1")
+    floor.well(False)
+
+    # capacitors: the shift capacitors in a column a side, the servo, timer and compensation capacitors between
+    shift_side = sizes["cshiftp1"].length("w")
+    servo_side = sizes["cservo"].length("w")
+    timer_side = sizes["ctimer"].length("w")
+    column_gap = 7.0
+    bottom = floor.y + 3.0
+    step = shift_side + 2 * MIM_MARGIN + 3.0
+    for sign, side in ((-1, "p"), (1, "n")):
+        near = servo_side / 2 + MIM_MARGIN + column_gap
+        x = sign * near - (shift_side if sign < 0 else 0)
+        plates = []
+        for index in range(3):
+            plates.append(floor.capacitor(shift_side, x, bottom + index * step, "shift_" + side))
+        for (plate, top_metal), (above, above_top) in zip(plates, plates[1:]):
+            drawing.owner = "shift_" + side
+            drawing.rect(METAL5, Box(plate.x0, plate.y1, plate.x1, above.y0))
+            drawing.owner = None
+            drawing.rect(TOPMETAL1, Box(top_metal.cx - 2.0, top_metal.y1 - 1.0, top_metal.cx + 2.0, above_top.y0 + 1.0))
+        plate, top_metal = plates[1]
+        outer = plate.x0 if sign < 0 else plate.x1
+        island = Box(outer + sign * 0.8, top_metal.cy - 1.5, outer + sign * 3.8, top_metal.cy + 1.5)
+        island = Box(min(island.x0, island.x1), island.y0, max(island.x0, island.x1), island.y1)
+        tab = Box(min(island.x0, top_metal.x0 + 2.0 if sign > 0 else island.x0), island.y0 - 0.2,
+                  max(island.x1, top_metal.x1 - 2.0 if sign < 0 else island.x1), island.y1 + 0.2)
+        if sign > 0:
+            tab = Box(top_metal.x1 - 2.0, island.y0 - 0.2, island.x1, island.y1 + 0.2)
+        else:
+            tab = Box(island.x0, island.y0 - 0.2, top_metal.x0 + 2.0, island.y1 + 0.2)
+        floor.island("in" + side, tab, island)
+        floor.plate_pin("shift_" + side, outer - sign * 1.5, plates[0][0].y0 + 10.0)
+
+    # middle column
+    x = -servo_side / 2
+    plate, top_metal = floor.capacitor(servo_side, x, bottom, "vss")
+    island = Box(plate.x0 - 3.8, top_metal.cy + 10.0, plate.x0 - 0.8, top_metal.cy + 13.0)
+    floor.island("sense", Box(island.x0, island.y0 - 0.2, top_metal.x0 + 2.0, island.y1 + 0.2), island)
+    floor.plate_pin("vss", 0.0, plate.y0 + 5.0)
+    y = plate.y1 + 3.0
+    plate, top_metal = floor.capacitor(timer_side, -timer_side / 2, y + MIM_MARGIN, "vss")
+    island = Box(plate.x0 - 3.8, top_metal.cy - 1.5, plate.x0 - 0.8, top_metal.cy + 1.5)
+    floor.island("timer", Box(island.x0, island.y0 - 0.2, top_metal.x0 + 2.0, island.y1 + 0.2), island)
+    floor.plate_pin("vss", 0.0, plate.y0 + 3.0)
+
+    ports = "inp inn outp outn drivep driven gatep gaten servo pbias ib vcm en vdd vss".split()
+    inner = ["nbias", "sense", "sense_p", "sense_n", "servo_tail", "servo_up", "servo_down", "servo_mirror",
+             "replica", "replica_return", "timer", "expired", "fast", "fast_b", "off_b", "fast_gate",
+             "shift_p", "shift_n", "fast_return_p", "fast_return_n"]
+    floor.finish(ports + inner)
+    return drawing.cell
+
+
 CELLS = {
     "nicbuf_ota1": (draw_ota1, "circuits/ota1.sp"),
+    "nicbuf_cb": (draw_cb, "circuits/cb.sp"),
 }
 
 
