@@ -19,7 +19,7 @@ sizing:
 
 # drawn cells from the kit's pcells and the schematics' sizes, and their extracted netlists
 # with the fingers of each device joined, which the benches simulate
-DRAWN := nicbuf_ota1 nicbuf_cb
+DRAWN := nicbuf_ota1 nicbuf_cb nicbuf_bias
 
 layout:
 	$(PYTHON) layout/core.py --out build/gds $(DRAWN)

@@ -1,5 +1,4 @@
 .subckt nicbuf_bias ibias en enb ib_cb ib_ota1 ib_ota2 ib_dcoc vcm1 vcm2 vdd vss
-.include wires/bias.sp
 
 * cascoded master
 * mrefd takes a fifth of ibias through rcas, and that drop puts mref's drain about 0.1 v above
