@@ -1367,6 +1367,7 @@ def draw_bias(kit, library, schematic):
     row = 0.6 + len(nets) * TRACK_PITCH + 1.5
     x = -30.0
     lower, upper = [], []
+    field = Box(x, 0, x, 0)
     # the divider's bars alternate, so that neighbours share a head at the same end
     for index, resistor in enumerate(resistors):
         pins, outline = floor.resistor(resistor, x, row, flip=index in (2, 4, 6))
@@ -1374,6 +1375,7 @@ def draw_bias(kit, library, schematic):
             (upper if pin.box.y0 > outline.cy else lower).append(pin)
         x = outline.x1 + 3.0
         top = outline.y1
+        field.x1 = outline.x1
     if int(resistors[0].params["b"]) % 2 == 0:
         raise ValueError("rcas must have both heads at its lower end")
     floor.channel(base=0.6, pins_above=lower)
@@ -1407,20 +1409,14 @@ def draw_bias(kit, library, schematic):
     floor.tie("ntap1")
     floor.well(False)
 
-    # reference capacitors
+    # reference capacitors beside the divider
     side = sizes["cvcm1"].length("w")
-    bottom = floor.y + 3.0
-    for sign, net in ((-1, "vcm1"), (1, "vcm2")):
-        x = sign * 4.0 - (side if sign < 0 else 0)
-        plate, top_metal = floor.capacitor(side, x, bottom, "vss")
-        outer = plate.x0 if sign < 0 else plate.x1
-        island = Box(min(outer + sign * 0.8, outer + sign * 3.8), top_metal.cy - 1.5, max(outer + sign * 0.8, outer + sign * 3.8), top_metal.cy + 1.5)
-        if sign > 0:
-            tab = Box(top_metal.x1 - 2.0, island.y0 - 0.2, island.x1, island.y1 + 0.2)
-        else:
-            tab = Box(island.x0, island.y0 - 0.2, top_metal.x0 + 2.0, island.y1 + 0.2)
-        floor.island(net, tab, island)
-        floor.plate_pin("vss", plate.cx, plate.y0 + 2.0 + (sign + 1) * 2.0)
+    x = field.x1 + 4.0 + MIM_MARGIN
+    for index, net in enumerate(("vcm1", "vcm2")):
+        plate, top_metal = floor.capacitor(side, x, row + 2.0 + index * (side + 2 * MIM_MARGIN + 6.0), "vss")
+        island = Box(plate.x1 + 0.8, top_metal.cy - 1.5, plate.x1 + 3.8, top_metal.cy + 1.5)
+        floor.island(net, Box(top_metal.x1 - 2.0, island.y0 - 0.2, island.x1, island.y1 + 0.2), island)
+        floor.plate_pin("vss", plate.cx, plate.y0 + 2.0)
 
     # the schematic keeps en as a port that nothing inside uses
     drawing.owner = "en"

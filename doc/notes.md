@@ -106,7 +106,7 @@ Each design failure met while building nicbuf, with its cause and fix. The block
 
 ## Layout
 
-These were met while drawing nicbuf_ota1 with layout/core.py and were found by `signoff run signoff/nicbuf_ota1.toml`.
+These were met while drawing nicbuf_ota1, nicbuf_cb and nicbuf_bias with layout/core.py, and were found by `signoff run` on the cell's own configuration unless a bench is named. Figures in this section come from the extracted netlists.
 
 **Dummies kept by LVS.** The input quad's end dummies first had drain and source on tail and gate on vss, and LVS kept them as an extra device. The matcher drops only a device whose gate, drain and source are on one net, so the dummies now have all three on tail. The rail dummies of the other rows have all three on vss or vdd.
 
@@ -125,3 +125,15 @@ These were met while drawing nicbuf_ota1 with layout/core.py and were found by `
 **First-stage nodes unbalanced.** In every load row the firstp band sat next to the vdd band, which gave firstp 102 fF to vdd against 74 fF for firstn. The band order now alternates with the unit order, for 88 fF each.
 
 **Two-tone bench too slow on the extracted netlist.** Magic extracts every finger as a device of its own, 654 of them in nicbuf_ota1, and the im3 bench at tt had not finished after 40 minutes (bench im3, tt). `make layout` now joins the fingers of each device into one kit instance with m (layout/merge.py), which the benches simulate. The kit's subcircuit passes m to PSP only when as is left out, so the junctions come from its formula, with z1 set to match Magic's mean area. At tt the ota1 bench gave 442.2 MHz with the joined netlist and 442.8 MHz with Magic's own, and the im3 bench finished in 10.4 minutes on a shared machine.
+
+**Well tie too far from OTA1's output stage.** With 130 output fingers a side in four rows, DRC reported LU.a in the middle of the output stage, more than 20 um from an ntap1. A tie strip now runs between the second and third output rows.
+
+**Wire loads in a drawn schematic.** LVS of nicbuf_cb refused the schematic, because circuits/wires/cb.sp put ideal capacitors into it. As for OTA1, the drawn cells no longer include their wire-load files, and their wiring comes from extraction.
+
+**Floating gate on the smallest devices.** Fingers narrower than 0.6 um get their gate bars 0.5 um from the active area, so that the drain pads clear them. The poly that joins bar and gate still started at the usual distance, which left the gate of mtimerreset unconnected, and the 0.3 um stripes kept Metal1 pads under the minimum area (Gat.e and M1.d). The joining poly now starts at the end of the kit's gate, and the pads are 0.36 um tall.
+
+**Pin longer than its trunk.** servo_tail has one lead on its side, so its trunk was only as tall as that lead, 0.3 um, and its 0.5 um pin stuck out (Pin.f_M3). Every trunk is at least 1 um long.
+
+**Two cuts in one place.** Where stubs of one net from both sides of a channel land closer than the metal spacing, a Metal3 filler joins them, and each of them had placed its own Via3 there (V3.a). Joined stubs share one cut.
+
+**Input impedance lost to the wiring of the buffer loop.** The first drawn nicbuf_cb gave 48.2, 42.7 and 54.9 Ohm at tt, slow and fast (bench cb), against 31.8 Ohm at tt for the schematic without wire loads. gatep carried 84 fF and drivep 109 fF, against the 20 fF of the old estimate, because both ran out to trunks at the side of the cell, gatep went on to its compensation capacitor in the capacitor field, and every drain stripe of mfb had its own stub beside two vdd stubs. With those capacitances taken out of the extracted netlist the bench gave 33.3 Ohm at tt, so the loop's wiring was the cause. The common-gate pair, the feedback sinks and the feedback stages now share one channel, in which drive and gate stay local to the channel. ccomp sits over that channel with its top plate dropped straight onto the gate track, and the drains of mfb join on one Metal2 band. gatep now carries 12.9 fF and drivep 35.5 fF, and the bench gives 37.4, 33.6 and 42.1 Ohm. The bias diode had to leave the feedback row, because its nbias stubs crossed the drivep stubs.
