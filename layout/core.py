@@ -751,10 +751,6 @@ def draw_ota1(kit, library, schematic):
 
 
 # placement and routing of the buffer and bias cells
-#
-# every net rises on a metal3 stub from each stripe, gate bar or resistor head to its own
-# metal4 track in the channel beside its row, and the track runs out to the net's metal3
-# trunk at the side of the cell
 
 STUB = 0.26
 SPACE = 0.21
@@ -792,7 +788,12 @@ def distance(a, b):
 
 
 class Floor:
-    """Rows of devices stacked upwards with their channels, trunks at both sides, ties and wells."""
+    """Rows of devices stacked upwards with channels between them, trunks at both sides, ties and wells.
+
+    Every stripe, gate bar and resistor head rises on a Metal3 stub to its net's Metal4 track in the
+    next channel, and each track runs out to its net's Metal3 trunk at the side of the cell. A local
+    net stays in its channel and has no trunk.
+    """
 
     def __init__(self, drawing, kit, sides):
         self.drawing = drawing
@@ -1044,6 +1045,17 @@ class Floor:
         self.drawing.owner = None
         self.lead(net, box)
 
+    def island_beside(self, net, plate, top_metal, sign, y=None):
+        """A top-plate island beside the plate, left of it for a negative sign, at height y (default the middle)."""
+        y = top_metal.cy if y is None else y
+        edge = plate.x0 - 0.8 if sign < 0 else plate.x1 + 0.8
+        island = Box(min(edge, edge + sign * 3.0), y - 1.5, max(edge, edge + sign * 3.0), y + 1.5)
+        if sign < 0:
+            tab = Box(island.x0, island.y0 - 0.2, top_metal.x0 + 2.0, island.y1 + 0.2)
+        else:
+            tab = Box(top_metal.x1 - 2.0, island.y0 - 0.2, island.x1, island.y1 + 0.2)
+        self.island(net, tab, island)
+
     def island(self, net, tab, island):
         """A TopMetal1 tab from a top plate to a Metal5 island, then down to a metal4 pad, led to the trunk."""
         self.drawing.rect(TOPMETAL1, tab)
@@ -1153,7 +1165,7 @@ def draw_cb(kit, library, schematic):
         width = snap(device.length("w") / int(device.params["ng"]))
         return Segment("nmos" if device.model.endswith("nmos") else "pmos", width, device.length("l"), pattern, devices, start)
 
-    def units(order, letters):
+    def units(order):
         return "".join(letter * 2 for letter in order)
 
     # shift resistors, their channel below
@@ -1182,13 +1194,16 @@ def draw_cb(kit, library, schematic):
         "f": ("nbias", "drivep", "vss", "top"), "g": ("nbias", "driven", "vss", "top"),
     }
     floor.tie("ptap1")
-    for order, left, right in (("abba" * 4, "ds", "td"), ("baab" * 3 + "ba", "dnn", "iid"), ("abba" * 3 + "ab", "de", None), ("baab" * 4, None, None)):
-        parts = []
-        if left:
-            parts.append(segment("msensesinkp" if left == "ds" else "mndiode" if left == "dnn" else "menable", left, sink))
-        parts.append(segment("msinkp", "d" + units(order, "ab") + "d", sink))
-        if right:
-            parts.append(segment("msensesinkn" if right == "td" else "mtie", right, sink))
+    rows = (
+        ("abba" * 4, [("msensesinkp", "ds")], [("msensesinkn", "td")]),
+        ("baab" * 3 + "ba", [("mndiode", "dnn")], [("mtie", "iid")]),
+        ("abba" * 3 + "ab", [("menable", "de")], []),
+        ("baab" * 4, [], []),
+    )
+    for order, left, right in rows:
+        parts = [segment(name, pattern, sink) for name, pattern in left]
+        parts.append(segment("msinkp", "d" + units(order) + "d", sink))
+        parts += [segment(name, pattern, sink) for name, pattern in right]
         floor.strip(parts)
         floor.tie("ptap1")
 
@@ -1219,10 +1234,7 @@ def draw_cb(kit, library, schematic):
     base = floor.y + 0.3
     floor.y = base + 16 * TRACK_PITCH + 1.0
     floor.well(True)
-    feedback = {
-        "f": ("shift_p", "drivep", "vdd", "top"), "g": ("shift_n", "driven", "vdd", "top"), "d": ("vdd", "vdd", "vdd", "bottom"),
-        "i": ("ib", "ib", "vdd", "top"), "n": ("ib", "nbias", "vdd", "top"),
-    }
+    feedback = {"f": ("shift_p", "drivep", "vdd", "top"), "g": ("shift_n", "driven", "vdd", "top"), "d": ("vdd", "vdd", "vdd", "bottom")}
     stages = floor.strip([segment("mfbp", "d" + "f" * 30 + "d", feedback), segment("mfbn", "d" + "g" * 30 + "d", feedback)],
                          channel=False)
     stages[0].banded, stages[1].banded = ("drivep",), ("driven",)
@@ -1238,6 +1250,9 @@ def draw_cb(kit, library, schematic):
         outer = island.x0 - 0.8 if sign < 0 else island.x1 + 0.8
         x = outer - MIM_MARGIN - comp_side if sign < 0 else outer + MIM_MARGIN
         plate, top_metal = floor.capacitor(comp_side, x, track.cy - comp_side / 2, "vss")
+        ground = tracks["vss"]
+        if ground.y0 < plate.y0 + 0.5 or ground.y1 > plate.y1 - 0.5:
+            raise ValueError("the compensation capacitor misses the vss track")
         if sign < 0:
             tab = Box(top_metal.x1 - 2.0, island.y0 - 0.2, island.x1, island.y1 + 0.2)
         else:
@@ -1248,7 +1263,6 @@ def draw_cb(kit, library, schematic):
         drawing.owner = None
         drawing.cuts(TOPVIA1, island.grown(-0.6), size=0.42, space=0.42)
         drawing.cuts(VIA4, Box(track.cx - 0.15, track.y0, track.cx + 0.15, track.y1))
-        ground = tracks["vss"]
         drawing.cuts(VIA4, Box(plate.cx - 0.5, ground.y0, plate.cx + 0.5, ground.y1))
 
     # sources interleaved, with the servo's copies and the source master beside them
@@ -1256,13 +1270,15 @@ def draw_cb(kit, library, schematic):
         "a": ("pbias", "outp", "vdd", "top"), "b": ("pbias", "outn", "vdd", "top"), "d": ("vdd", "vdd", "vdd", "bottom"),
         "s": ("pbias", "sense", "vdd", "top"), "m": ("pbias", "pbias", "vdd", "top"),
     }
-    for order, left, right in (("abba" * 5, "ds", "sd"), ("baab" * 5, "dmm", "dd"), ("abba" * 5, None, None)):
-        parts = []
-        if left:
-            parts.append(segment("msensesourcep" if left == "ds" else "mpmaster", left, source))
-        parts.append(segment("msourcep", "d" + units(order, "ab") + "d", source))
-        if right:
-            parts.append(segment("msensesourcen" if right == "sd" else "mpmaster", right, source))
+    rows = (
+        ("abba" * 5, [("msensesourcep", "ds")], [("msensesourcen", "sd")]),
+        ("baab" * 5, [("mpmaster", "dmm")], [("msourcen", "dd")]),
+        ("abba" * 5, [], []),
+    )
+    for order, left, right in rows:
+        parts = [segment(name, pattern, source) for name, pattern in left]
+        parts.append(segment("msourcep", "d" + units(order) + "d", source))
+        parts += [segment(name, pattern, source) for name, pattern in right]
         floor.strip(parts)
         floor.tie("ntap1")
 
@@ -1296,7 +1312,7 @@ def draw_cb(kit, library, schematic):
     floor.tie("ntap1")
     floor.well(False)
 
-    # capacitors: the shift capacitors in a column a side, the servo, timer and compensation capacitors between
+    # capacitors: the shift capacitors in a column a side, the servo and timer capacitors between
     shift_side = sizes["cshiftp1"].length("w")
     servo_side = sizes["cservo"].length("w")
     timer_side = sizes["ctimer"].length("w")
@@ -1315,28 +1331,18 @@ def draw_cb(kit, library, schematic):
             drawing.owner = None
             drawing.rect(TOPMETAL1, Box(top_metal.cx - 2.0, top_metal.y1 - 1.0, top_metal.cx + 2.0, above_top.y0 + 1.0))
         plate, top_metal = plates[1]
+        floor.island_beside("in" + side, plate, top_metal, sign)
         outer = plate.x0 if sign < 0 else plate.x1
-        island = Box(outer + sign * 0.8, top_metal.cy - 1.5, outer + sign * 3.8, top_metal.cy + 1.5)
-        island = Box(min(island.x0, island.x1), island.y0, max(island.x0, island.x1), island.y1)
-        tab = Box(min(island.x0, top_metal.x0 + 2.0 if sign > 0 else island.x0), island.y0 - 0.2,
-                  max(island.x1, top_metal.x1 - 2.0 if sign < 0 else island.x1), island.y1 + 0.2)
-        if sign > 0:
-            tab = Box(top_metal.x1 - 2.0, island.y0 - 0.2, island.x1, island.y1 + 0.2)
-        else:
-            tab = Box(island.x0, island.y0 - 0.2, top_metal.x0 + 2.0, island.y1 + 0.2)
-        floor.island("in" + side, tab, island)
         floor.plate_pin("shift_" + side, outer - sign * 1.5, plates[0][0].y0 + 10.0)
 
     # middle column
     x = -servo_side / 2
     plate, top_metal = floor.capacitor(servo_side, x, bottom, "vss")
-    island = Box(plate.x0 - 3.8, top_metal.cy + 10.0, plate.x0 - 0.8, top_metal.cy + 13.0)
-    floor.island("sense", Box(island.x0, island.y0 - 0.2, top_metal.x0 + 2.0, island.y1 + 0.2), island)
+    floor.island_beside("sense", plate, top_metal, -1, top_metal.cy + 11.5)
     floor.plate_pin("vss", 0.0, plate.y0 + 5.0)
     y = plate.y1 + 3.0
     plate, top_metal = floor.capacitor(timer_side, -timer_side / 2, y + MIM_MARGIN, "vss")
-    island = Box(plate.x0 - 3.8, top_metal.cy - 1.5, plate.x0 - 0.8, top_metal.cy + 1.5)
-    floor.island("timer", Box(island.x0, island.y0 - 0.2, top_metal.x0 + 2.0, island.y1 + 0.2), island)
+    floor.island_beside("timer", plate, top_metal, -1)
     floor.plate_pin("vss", 0.0, plate.y0 + 3.0)
 
     ports = "inp inn outp outn drivep driven gatep gaten servo pbias ib vcm en vdd vss".split()
@@ -1414,8 +1420,7 @@ def draw_bias(kit, library, schematic):
     x = field.x1 + 4.0 + MIM_MARGIN
     for index, net in enumerate(("vcm1", "vcm2")):
         plate, top_metal = floor.capacitor(side, x, row + 2.0 + index * (side + 2 * MIM_MARGIN + 6.0), "vss")
-        island = Box(plate.x1 + 0.8, top_metal.cy - 1.5, plate.x1 + 3.8, top_metal.cy + 1.5)
-        floor.island(net, Box(top_metal.x1 - 2.0, island.y0 - 0.2, island.x1, island.y1 + 0.2), island)
+        floor.island_beside(net, plate, top_metal, 1)
         floor.plate_pin("vss", plate.cx, plate.y0 + 2.0)
 
     # the schematic keeps en as a port that nothing inside uses
