@@ -880,7 +880,7 @@ class Floor:
         if base is None:
             base = max(pin.box.y1 for pin, rising in pins if rising) + 0.6
 
-        # tracks first: nets reached only from below lowest, then those reached from both sides,
+        # nets reached only from below get the lowest tracks, then those reached from both sides,
         # then those reached only from above, so that stubs from opposite sides never overlap
         spans, rises = {}, {}
         for pin, rising in pins:
@@ -1186,7 +1186,7 @@ def draw_cb(kit, library, schematic):
     floor.channel(base=0.6, pins_above=heads)
     floor.y = top + 1.0
 
-    # sinks, sources of the halves interleaved in units of two fingers
+    # sinks of both halves interleaved in units of two fingers
     sink = {
         "a": ("nbias", "inp", "vss", "top"), "b": ("nbias", "inn", "vss", "top"), "d": ("vss", "vss", "vss", "bottom"),
         "s": ("nbias", "sense_p", "vss", "top"), "t": ("nbias", "sense_n", "vss", "top"),
@@ -1223,8 +1223,7 @@ def draw_cb(kit, library, schematic):
                  segment("moffbn", "c", small), segment("mfastpassn", "s", small), segment("mfastswn", "gg", small, start="inn")])
     floor.tie("ptap1")
 
-    # buffer loop: common-gate pair with the servo's copies outside and the feedback sinks inside, then
-    # the feedback stages above, all into one channel, so that drive and gate stay short
+    # the buffer loop's rows share one channel, so that drive and gate stay short
     gates = {"c": ("gatep", "outp", "inp", "top"), "k": ("gaten", "outn", "inn", "top"),
              "x": ("gatep", "sense", "sense_p", "top"), "y": ("gaten", "sense", "sense_n", "top")}
     gates.update({key: sink[key] for key in "dfg"})
@@ -1282,7 +1281,7 @@ def draw_cb(kit, library, schematic):
         floor.strip(parts)
         floor.tie("ntap1")
 
-    # shift mirror: the replica between the two shift sources, then the fast sources
+    # shift mirror with the replica between the two shift sources
     shift = {
         "s": ("replica", "shift_p", "vdd", "top"), "t": ("replica", "shift_n", "vdd", "top"), "r": ("replica", "replica", "vdd", "top"),
         "x": ("fast_gate", "shift_p", "vdd", "top"), "y": ("fast_gate", "shift_n", "vdd", "top"),
@@ -1312,7 +1311,7 @@ def draw_cb(kit, library, schematic):
     floor.tie("ntap1")
     floor.well(False)
 
-    # capacitors: the shift capacitors in a column a side, the servo and timer capacitors between
+    # shift capacitors in a column a side, servo and timer capacitors between
     shift_side = sizes["cshiftp1"].length("w")
     servo_side = sizes["cservo"].length("w")
     timer_side = sizes["ctimer"].length("w")
