@@ -124,7 +124,7 @@ These were met while drawing nicbuf_ota1, nicbuf_cb and nicbuf_bias with layout/
 
 **First-stage nodes unbalanced.** In every load row the firstp band sat next to the vdd band, which gave firstp 102 fF to vdd against 74 fF for firstn. The band order now alternates with the unit order, for 88 fF each.
 
-**Two-tone bench too slow on the extracted netlist.** Magic extracts every finger as a device of its own, 654 of them in nicbuf_ota1, and the im3 bench at tt had not finished after 40 minutes (bench im3, tt). `make layout` now joins the fingers of each device into one kit instance with m (layout/merge.py), which the benches simulate. The kit's subcircuit passes m to PSP only when as is left out, so the junctions come from its formula, with z1 set to match Magic's mean area. At tt the ota1 bench gave 442.2 MHz with the joined netlist and 442.8 MHz with Magic's own, and the im3 bench finished in 10.4 minutes on a shared machine.
+**Two-tone bench too slow on the extracted netlist.** Magic extracts every finger as a device of its own, 654 of them in nicbuf_ota1, and the im3 bench at tt had not finished after 40 minutes (bench im3, tt). `make layout` now joins the fingers of each device into one kit instance with m (layout/merge.py), which the benches simulate. The kit's subcircuit passes m to PSP only when as is left out, so the junctions come from its formula, with z1 set to match Magic's mean area. At tt the ota1 bench gave 442.2 MHz with the joined netlist and 442.8 MHz with Magic's own, and the im3 bench finished in 10.4 minutes on a shared machine. With nicbuf_cb and nicbuf_bias drawn and joined as well, it took 962 s at tt.
 
 **Well tie too far from OTA1's output stage.** With 130 output fingers a side in four rows, DRC reported LU.a in the middle of the output stage, more than 20 um from an ntap1. A tie strip now runs between the second and third output rows.
 
