@@ -755,9 +755,9 @@ def draw_ota1(kit, library, schematic):
 STUB = 0.26
 SPACE = 0.21
 TRACK = 0.3
-TRACK_PITCH = 0.6
+TRACK_PITCH = 1.0
 TRUNK = 0.5
-TRUNK_PITCH = 1.0
+TRUNK_PITCH = 1.5
 TAB = 1.0
 SEGMENT_GAP = 2.6
 MIM_MARGIN = 0.6
