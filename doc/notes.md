@@ -136,6 +136,6 @@ These were met while drawing nicbuf_ota1, nicbuf_cb and nicbuf_bias with layout/
 
 **Two cuts in one place.** Where stubs of one net from both sides of a channel land closer than the metal spacing, a Metal3 filler joins them, and each of them had placed its own Via3 there (V3.a). Joined stubs share one cut.
 
-**Input impedance lost to the wiring of the buffer loop.** The first drawn nicbuf_cb gave 48.2, 42.7 and 54.9 Ohm at tt, slow and fast (bench cb), against 31.8 Ohm at tt for the schematic without wire loads. gatep carried 84 fF and drivep 109 fF, against the 20 fF of the old estimate, because both ran out to trunks at the side of the cell, gatep went on to its compensation capacitor in the capacitor field, and every drain stripe of mfb had its own stub beside two vdd stubs. With those capacitances taken out of the extracted netlist the bench gave 33.3 Ohm at tt, so the loop's wiring was the cause. The common-gate pair, the feedback sinks and the feedback stages now share one channel, in which drive and gate stay local to the channel. ccomp sits over that channel with its top plate dropped straight onto the gate track, and the drains of mfb join on one Metal2 band. gatep now carries 12.9 fF and drivep 35.5 fF, and the bench gives 37.4, 33.6 and 42.1 Ohm. The bias diode had to leave the feedback row, because its nbias stubs crossed the drivep stubs.
+**Input impedance lost to the wiring of the buffer loop.** The first drawn nicbuf_cb gave 48.2, 42.7 and 54.9 Ohm at tt, slow and fast (bench cb), against 31.8 Ohm at tt for the schematic without wire loads. gatep carried 84 fF and drivep 109 fF, where the old estimate had 20 fF on gatep alone, because both ran out to trunks at the side of the cell, gatep went on to its compensation capacitor in the capacitor field, and every drain stripe of mfb had its own stub beside two vdd stubs. With those capacitances taken out of the extracted netlist the bench gave 33.3 Ohm at tt, so the loop's wiring was the cause. The common-gate pair, the feedback sinks and the feedback stages now share one channel, in which drive and gate stay local to the channel. ccomp sits over that channel with its top plate dropped straight onto the gate track, and the drains of mfb join on one Metal2 band. gatep now carries 12.9 fF and drivep 35.5 fF, and the bench gives 37.4, 33.6 and 42.1 Ohm. The bias diode had to leave the feedback row, because its nbias stubs crossed the drivep stubs.
 
-**Long tracks at the minimum spacing.** With the channels' Metal4 tracks 0.3 um apart, outp carried 207 fF, half of it to vdd, and inp 357 fF, because each track ran beside its neighbours over the whole row and on to its trunk. At the crossing ss_low_hot the channel's zin was 49.6 Ohm (bench zin, extracted core) against 42.0 Ohm on the schematic. Tracks now sit on a 1 um pitch and trunks on a 1.5 um pitch, which brings outp to 150 fF and inp to 246 fF, and zin there to 49.0 Ohm. The bench cb gives 36.9, 33.2 and 41.5 Ohm at tt, slow and fast.
+**Long tracks at the minimum spacing.** With the channels' Metal4 tracks 0.3 um apart, outp carried 207 fF, half of it to vdd, and inp 357 fF. Each of their tracks ran beside its neighbours over the whole row and on to its trunk. At the crossing ss_low_hot the channel's zin was 49.6 Ohm (bench zin, extracted core) against 42.0 Ohm on the schematic. Tracks now sit on a 1 um pitch and trunks on a 1.5 um pitch, which brings outp to 150 fF and inp to 246 fF, and zin there to 49.0 Ohm. The bench cb gives 36.9, 33.2 and 41.5 Ohm at tt, slow and fast.
