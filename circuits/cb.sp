@@ -66,7 +66,7 @@ xmcgp outp gatep inp vss sg13_lv_nmos w=108.900u l=0.130u ng=22 ad=20.69p as=22.
 xmsinkp inp nbias vss vss sg13_lv_nmos w=243.000u l=4.000u ng=60 ad=46.17p as=47.39p pd=265.8u ps=274.5u ; 60 sink fingers, 600 ua
 xmfbp drivep shift_p vdd vdd sg13_lv_pmos w=146.700u l=0.250u ng=30 ad=27.87p as=29.34p pd=158.1u ps=168.5u ; 0.25 um keeps ft above the crossover
 xmfbsinkp drivep nbias vss vss sg13_lv_nmos w=52.650u l=4.000u ng=13 ad=10.61p as=10.61p pd=61.94u ps=61.94u ; 13 sink fingers
-xccompp gatep vss cap_cmim w=8.51u l=8.51u ; 55 degrees of phase margin
+xccompp gatep vss cap_cmim w=7.47u l=7.47u ; 85 ff, with the drawn wiring's 45 ff gives 50 degrees and zin under 47 ohm
 xmshiftp shift_p replica vdd vdd sg13_lv_pmos w=2.400u l=16.000u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u ; a quarter of the replica current, large for matching
 xrshiftp shift_p inp vss rppd w=0.50u l=46.55u b=39 ; 960 kohm, shift of about 0.38 v
 xcshiftp1 inp shift_p cap_cmim w=57.68u l=57.68u ; 15 pf with the next two, noise of the shift
@@ -82,7 +82,7 @@ xmcgn outn gaten inn vss sg13_lv_nmos w=108.900u l=0.130u ng=22 ad=20.69p as=22.
 xmsinkn inn nbias vss vss sg13_lv_nmos w=243.000u l=4.000u ng=60 ad=46.17p as=47.39p pd=265.8u ps=274.5u ; 60 sink fingers, 600 ua
 xmfbn driven shift_n vdd vdd sg13_lv_pmos w=146.700u l=0.250u ng=30 ad=27.87p as=29.34p pd=158.1u ps=168.5u ; 0.25 um keeps ft above the crossover
 xmfbsinkn driven nbias vss vss sg13_lv_nmos w=52.650u l=4.000u ng=13 ad=10.61p as=10.61p pd=61.94u ps=61.94u ; 13 sink fingers
-xccompn gaten vss cap_cmim w=8.51u l=8.51u ; 55 degrees of phase margin
+xccompn gaten vss cap_cmim w=7.47u l=7.47u ; 85 ff, with the drawn wiring's 45 ff gives 50 degrees and zin under 47 ohm
 xmshiftn shift_n replica vdd vdd sg13_lv_pmos w=2.400u l=16.000u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u ; a quarter of the replica current, large for matching
 xrshiftn shift_n inn vss rppd w=0.50u l=46.55u b=39 ; 960 kohm, shift of about 0.38 v
 xcshiftn1 inn shift_n cap_cmim w=57.68u l=57.68u ; 15 pf with the next two, noise of the shift

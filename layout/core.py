@@ -1251,7 +1251,10 @@ def draw_cb(kit, library, schematic):
         plate, top_metal = floor.capacitor(comp_side, x, track.cy - comp_side / 2, "vss")
         ground = tracks["vss"]
         if ground.y0 < plate.y0 + 0.5 or ground.y1 > plate.y1 - 0.5:
-            raise ValueError("the compensation capacitor misses the vss track")
+            strap = Box(plate.cx - 0.75, min(plate.y0, ground.y0 - 0.2), plate.cx + 0.75, max(plate.y1, ground.y1 + 0.2))
+            drawing.owner = "vss"
+            drawing.rect(METAL5, strap)
+            drawing.owner = None
         if sign < 0:
             tab = Box(top_metal.x1 - 2.0, island.y0 - 0.2, island.x1, island.y1 + 0.2)
         else:

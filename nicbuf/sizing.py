@@ -421,7 +421,7 @@ def size_cb():
         rppd_bent("rreplica", 390e3, 0.5 * um, 16, "replica current (vdd - vsg)/r, so the shift is 0.6 of vdd - vsg"),
         rppd_bent("rfast", rshift / 20 - 460, 0.5 * um, 2, "rshift over 20 less the switch's 0.46 kOhm at tt, same drop at 21 times the current"),
         cmim("cshift", 5e-12, "three a side across rshift, 15 pF puts the shift noise corner at 11 kHz"),
-        cmim("ccomp", 110e-15, "gate of mcg to vss, sets 55 degrees of phase margin"),
+        cmim("ccomp", 85e-15, "gate of mcg to vss, with the drawn wiring sets 50 degrees of phase margin and zin under 47 Ohm"),
         cmim("cservo", 8e-12, "sense to vss, dominant pole of the servo, about 0.9 MHz of crossover"),
         cmim("ctimer", 2.4e-12, "start-up pulse of about 4.7 us at tt"),
     ]
