@@ -34,9 +34,8 @@ Each design failure met while building nicbuf, with its cause and fix. The block
 
 **Level-shift resistors too long to draw.** rshift was a single rppd bar of 1.9 mm and rreplica one of 0.76 mm, while the kit's PCell allows 1 mm a segment. They are bent now, 40 and 16 legs of about 47 um, with the lengths taken from the kit's model, in which each bend adds 2 (w + 6 nm)/1.85 + 0.18 um of length and the width grows by 12 nm. The old lengths came from a fitted sheet resistance that put both 0.9 % below their values in simulation, which left their ratio and the shift unchanged.
 
-
-
 **zin close to its limit once drawn.** With the drawn buffer, zin at ss, 1.08 V and 85 C rose from 42.0 to 49.0 Ohm (bench zin, crossing ss_low_hot), because about 45 fF of wiring sits on mcg's gate and mfb's drain, mostly mfb's own stripe-to-stripe coupling, on top of the 110 fF of ccomp. ccomp went to 85 fF, which gave 46.2 Ohm there and a buffer loop margin of 50.4 degrees at ss, 1.32 V and -20 C (bench stab). 65 fF gave 43.9 Ohm and 48.5 degrees. The script now straps ccomp's bottom plate to the vss track with Metal5, since the smaller capacitor no longer reaches it.
+
 ## Bias
 
 **Output resistance too low for the buffer's pin.** A single long NMOS could not hold 1 % per 0.1 V at the buffer's 0.377 V pin (1.8 % at 8 um). The outputs are now self-biased cascodes.
