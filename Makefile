@@ -6,7 +6,7 @@ SPICEINIT := build/spiceinit
 
 all: main
 
-main:
+main: layout
 	signoff sim signoff/nicbuf.toml main zt --corner tt
 
 test: pytest sizing layout signoff
@@ -50,7 +50,7 @@ gmid: $(SPICEINIT)/.spiceinit
 	$(PYTHON) gmid/tables.py build/gmid gmid
 
 # im3 with both tones 10 dB lower: the product must fall by 30 dB (recorded in doc/runs, outside CI)
-dr8:
+dr8: layout
 	mkdir -p doc/runs
 	signoff sim signoff/nicbuf.toml im3 --corner tt | tee doc/runs/im3_tt_50ua.txt
 	signoff sim signoff/nicbuf.toml im3 --corner tt --at tone=15.81e-6 | tee doc/runs/im3_tt_15ua.txt
@@ -58,7 +58,7 @@ dr8:
 # the shortest benches at the crossings of the specification's ranges (recorded in doc/runs, outside CI)
 CROSSINGS := ss_high_cold ff_low_hot tt_low_hot ss_low_hot ss_bcs_cold ff_wcs_hot
 CROSSING_BENCHES := oppoint zt zin noise trim startup stab power main
-crossings:
+crossings: layout
 	mkdir -p doc/runs build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$corner $$bench"; done; done | \
 	  xargs -P 8 -n 2 sh -c 'signoff sim signoff/crossings.toml $$1 --corner $$0 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.txt 2>&1; echo "exit $$?" >> build/crossings/$$0_$$1.txt'
@@ -67,7 +67,7 @@ crossings:
 	done; done > doc/runs/crossings.txt
 
 # 200 mismatch draws of the offset bench at tt (recorded in doc/runs, outside CI)
-mismatch:
+mismatch: layout
 	mkdir -p doc/runs
 	signoff sim signoff/nicbuf.toml offset --corner tt --samples 200 | tee doc/runs/mismatch_tt.txt
 
