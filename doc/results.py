@@ -42,21 +42,21 @@ def table(config, corners):
     values_path = ROOT / "build" / "signoff" / Path(config).stem / "spec" / "values.csv"
     if not values_path.exists():
         sys.exit(f"error: {values_path} is missing; run signoff run {config} first")
-    found, sources = {}, {}
+    found = {}
     with values_path.open() as handle:
         for record in csv.DictReader(handle):
-            corner = next((name for name in corners if record["where"] == name or record["where"].startswith(name + " ")), None)
+            corner = record["where"].split()[0].rstrip(",")
+            corner = corner if corner in corners else None
             if corner is None:
                 sys.exit(f"error: {values_path}: no corner in {record['where']!r}")
             found.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
-            sources.setdefault(record["row"], set()).add(record["netlist"])
     specs = rows_of(config)
-    lines = ["| Row | Limit | " + " | ".join(corners) + " | Unit | Source |", "|---" * (len(corners) + 4) + "|"]
+    lines = ["| Row | Limit | " + " | ".join(corners) + " | Unit |", "|---" * (len(corners) + 3) + "|"]
     for name, spec in specs.items():
         if name not in found:
             continue
         cells = [cell(found[name].get(corner, [])) for corner in corners]
-        lines.append(f"| {name} | {limit(spec)} | " + " | ".join(cells) + f" | {spec.get('unit', '')} | {', '.join(sorted(sources[name]))} |")
+        lines.append(f"| {name} | {limit(spec)} | " + " | ".join(cells) + f" | {spec.get('unit', '')} |")
     return "\n".join(lines)
 
 
