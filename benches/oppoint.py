@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,6 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from nicbuf import netlist  # noqa: E402
+from nicbuf.spice import run  # noqa: E402
 
 BLOCKS = ("xbias", "xcb", "xota1", "xota2", "xdcoc")
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -94,16 +94,7 @@ def deck(header, cells_path, channel_text, blocks, top):
                       ".control", *control, ".endc", ".end", ""])
 
 
-def simulate(folder, text):
-    path_ = folder / "oppoint.sp"
-    path_.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path_.name], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (folder / "oppoint.log").write_text(output)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*error", output):
-        raise SystemExit(f"error: ngspice failed; see {folder / 'oppoint.log'}")
-    if "Transient op started" in output:
-        raise SystemExit("error: an operating point converged only by ngspice's transient fallback, which can hold a wrong state")
+def ranges(output):
     parts = re.split(r"(?m)^range (high|low)\s*$", output)
     if len(parts) != 5:
         raise SystemExit("error: the operating-point log does not hold both ranges")
@@ -133,7 +124,7 @@ def main():
     parent_text, parent_ports, _ = netlist.rewired(top, leaf, cuts, "nicbuf_open", ROOT / "circuits")
     channel_text, _ = stab.channel(parent_text, parent_ports)
 
-    runs = simulate(folder, deck(header, cells_path, channel_text, blocks, top))
+    runs = ranges(run(folder, "oppoint", deck(header, cells_path, channel_text, blocks, top)))
 
     worst_all = None
     for instance, cell in blocks.items():

@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from nicbuf import measure, netlist, stability  # noqa: E402
+from nicbuf.spice import run  # noqa: E402
 
 # loop: the instance ports cut, whether the cut port drives or loads the loop, and the modes
 LOOPS = {
@@ -110,18 +110,6 @@ def loop_margins(folder, loop, mode, range_name):
     return stability.margins(frequency, gain)
 
 
-def simulate(folder, text):
-    path = folder / "stab.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (folder / "stab.log").write_text(output)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*error|timestep too small", output):
-        raise SystemExit(f"error: ngspice failed; see {folder / 'stab.log'}")
-    if "Transient op started" in output:
-        raise SystemExit("error: an operating point converged only by ngspice's transient fallback, which can hold a wrong state")
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -131,7 +119,7 @@ def main():
     cuts = [cut for loop in LOOPS for cut in cuts_of(loop)]
     parent_text, parent_ports, nets = netlist.rewired(parent, leaf, cuts, "nicbuf_open", ROOT / "circuits")
 
-    simulate(folder, deck(header, f".include {cells_path}", parent_text, parent_ports, nets))
+    run(folder, "stab", deck(header, f".include {cells_path}", parent_text, parent_ports, nets))
 
     for loop in LOOPS:
         results = {}

@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,6 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from nicbuf import measure, trim  # noqa: E402
+from nicbuf.spice import run as simulate  # noqa: E402
 
 TRIM_VDD, TRIM_TEMP = 1.2, 27
 
@@ -31,18 +31,6 @@ def deck(header, netlist, steps):
         f".include {ROOT / 'benches' / 'channel.inc'}",
         "iin inn inp dc 0 ac 1",
         ".control", *control, ".endc", ".end", ""])
-
-
-def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*error|timestep too small", done.stdout + done.stderr):
-        raise SystemExit(f"error: ngspice failed in {name}; see {folder / (name + '.log')}")
-    # the transient fallback can settle in a wrong state (a latch, an unsettled level shift)
-    if "Transient op started" in done.stdout + done.stderr:
-        raise SystemExit(f"error: in {name} an operating point converged only by ngspice's transient fallback; see {folder / (name + '.log')}")
 
 
 def corner(folder, name):

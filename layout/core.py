@@ -1168,6 +1168,15 @@ def draw_cb(kit, library, schematic):
     def units(order):
         return "".join(letter * 2 for letter in order)
 
+    def interleaved(rows, device, nets, tie):
+        """Rows of the two halves' fingers in the given order, end dummies, neighbours at the sides, a tie after each."""
+        for order, left, right in rows:
+            parts = [segment(name, pattern, nets) for name, pattern in left]
+            parts.append(segment(device, "d" + units(order) + "d", nets))
+            parts += [segment(name, pattern, nets) for name, pattern in right]
+            floor.strip(parts)
+            floor.tie(tie)
+
     # shift resistors, their channel below
     resistors = [sizes[name] for name in ("rshiftp", "rfastp", "rreplica", "rfastn", "rshiftn")]
     cells = [kit.cell("rppd", w=f"{item.length('w'):.3f}u", l=f"{item.length('l'):.3f}u", b=int(item.params["b"])) for item in resistors]
@@ -1200,12 +1209,7 @@ def draw_cb(kit, library, schematic):
         ("abba" * 3 + "ab", [("menable", "de")], []),
         ("baab" * 4, [], []),
     )
-    for order, left, right in rows:
-        parts = [segment(name, pattern, sink) for name, pattern in left]
-        parts.append(segment("msinkp", "d" + units(order) + "d", sink))
-        parts += [segment(name, pattern, sink) for name, pattern in right]
-        floor.strip(parts)
-        floor.tie("ptap1")
+    interleaved(rows, "msinkp", sink, "ptap1")
 
     # servo amplifier and start-up logic
     small = {
@@ -1277,12 +1281,7 @@ def draw_cb(kit, library, schematic):
         ("baab" * 5, [("mpmaster", "dmm")], [("msourcen", "dd")]),
         ("abba" * 5, [], []),
     )
-    for order, left, right in rows:
-        parts = [segment(name, pattern, source) for name, pattern in left]
-        parts.append(segment("msourcep", "d" + units(order) + "d", source))
-        parts += [segment(name, pattern, source) for name, pattern in right]
-        floor.strip(parts)
-        floor.tie("ntap1")
+    interleaved(rows, "msourcep", source, "ntap1")
 
     # shift mirror with the replica between the two shift sources
     shift = {
