@@ -32,13 +32,13 @@ Review of the plan
      - blocks zin, zt, main
      - mfb's gate is shifted up from x by an rppd level shift (DR11).
      - bench oppoint prints the smallest vds - vdsat of every block and names the device. The
-       buffer keeps @CB_MARGIN@ over tt, slow, fast and the crossings.
+       buffer keeps at least 50.8 mV (mfb at ss, 1.08 V, 85 C), 141 mV at tt over tt, slow, fast and the crossings.
    * - DR2
      - The zin budget counted one side, so zin reached 49 to 53 Ohm at fast.
      - blocks zin at fast
      - mcg at 9 mS and 0.13 um, mfb at 0.25 um for its transit frequency, 110 fF on mcg's gate for
        the loop's phase margin.
-     - bench zin on the extracted buffer: @ZIN@. Bench stab: pm_cb @PM_CB@.
+     - bench zin on the extracted buffer: 35.8 Ohm at tt, 32.8 at slow, 39.6 at fast and at most 46.2 at the crossings (ss, 1.08 V, 85 C). Bench stab: pm_cb 52.1, 52.0 and 52.7 degrees at tt, slow and fast, at least 50.4 at the crossings.
    * - DR3
      - PMOS range switches at 2vdd/3 have about 0.1 V of overdrive at ss, -20 C, 1.08 V, which moved
        zt_low and the trimmed f3db_low.
@@ -46,20 +46,20 @@ Review of the plan
      - Each switch is sized at that corner for 2 % of its resistor unit (5 % below, for the vg level
        seen in the channel), and the low-range capacitor units for 3 Ohm. Wells are tied to the vg
        end, rcm's switch sits at vdd.
-     - bench oppoint prints each switch's on-resistance in the low range: @SWITCHES@
+     - bench oppoint prints each switch's on-resistance in the low range: at slow r3 5.69 Ohm, r2 5.53, r4 11.54, rcm 10.89, and 2.87 and 3.01 Ohm for the capacitor units of c1 and c2, against budgets of 5.82, 5.77, 11.54, 11.54 and 3 Ohm. c2's unit is 0.3 % over its budget since the bank was re-sized for DR16, and the trimmed corners hold.
    * - DR4
      - rcm's current in the low range starved OTA2's output stage, so zt_low fell to 51.9 dBOhm at
        fast.
      - blocks zt_low
      - OTA2's low-range sinks are switched in by lo, so its output PMOS keeps its current in both
        ranges.
-     - bench zt: zt_low @ZT_LOW@, and its buffer loss (buffer_loss_low_db) @BUFFER_LOSS@.
+     - bench zt: zt_low 52.98, 53.79 and 52.15 dBOhm at tt, slow and fast, 52.12 to 53.82 at the crossings, and its buffer loss (buffer_loss_low_db) 0.070, 0.084 and 0.063 dB.
    * - DR5
      - A single-stage OTA driving a resistor into vg1 gives a DC loop gain below one.
      - blocks fhp_low, pm_dcoc
      - nicbuf_dcoc integrates on 33 pF at a folded-cascode OTA's output and injects through a
        degenerated pair whose gain is raised by k in the low range.
-     - bench zt: fhp_high @FHP_HIGH@ and fhp_low @FHP_LOW@. Bench stab: pm_dcoc @PM_DCOC@.
+     - bench zt: fhp_high 8.10, 8.33 and 7.72 kHz and fhp_low 8.03, 8.30 and 7.57 kHz at tt, slow and fast. Bench stab: pm_dcoc 90.3 to 90.4 degrees, 90.2 at least at the crossings.
    * - DR6
      - The bank could not give both the planned ratio and steps of 3.5 %.
      - costs margin
@@ -70,7 +70,7 @@ Review of the plan
      - blocks startup
      - Each CMFB acts on its output stage's sinks, so with the outputs low the sinks turn off and
        rcm pulls the biquad up.
-     - bench startup from enable with every node at 0 V, both ranges: @STARTUP@ with the buffer's
+     - bench startup from enable with every node at 0 V, both ranges: 4.8, 5.9 and 4.3 us at tt, slow and fast, at most 5.5 us at the crossings, with the buffer's
        level shift settled (DR12).
    * - DR8
      - The IM3 budget added its parts in power, and the low-range product is close to the
@@ -91,7 +91,7 @@ Review of the plan
      - With mfb's source at vdd, x reaches vg1 at fast.
      - blocks zin, zt, main at fast
      - The level shift of DR11 puts x at about 0.6 (vdd - vsg(mfb)).
-     - bench oppoint: x and vg1 - x are @XWINDOW@.
+     - bench oppoint: x and vg1 - x are 396 and 404 mV at tt, 281 and 436 mV at slow, 527 and 358 mV at fast, and at least 282 and 327 mV at the crossings.
    * - DR11
      - A PMOS source follower can't give the shift. At ss, -20 C and 1.08 V its own vsg of 0.6 V
        puts x below ground, and held to 0.25 V it sits far below threshold.
@@ -99,7 +99,7 @@ Review of the plan
      - An rppd level shift (40 bent legs, 960 kOhm) carries a replica current (vdd - vsg)/R from a
        PMOS source into x and is bypassed by 15 pF of MIM. The source is 2.4 by 16 um because the
        two halves' shifts set the buffer's input offset (DR17).
-     - bench oppoint (x window above), bench noise @NOISE@, bench stab pm_cb @PM_CB@.
+     - bench oppoint (x window above), bench noise 15.9, 14.4 and 17.7 pA/rtHz at tt, slow and fast, bench stab pm_cb 52.1, 52.0 and 52.7 degrees at tt, slow and fast, at least 50.4 at the crossings.
 
 The second reading of the plan had one case, that a PMOS source follower can't give the buffer's
 0.15 to 0.25 V shift at ss, -20 C and 1.08 V. It is DR11, and the resistor shift of the first cut
@@ -125,14 +125,14 @@ Review of the first channel
        copies of the shift source and a twentieth of the shift resistor, so the shift settles with
        a time constant of about 0.7 us. The bench also requires the shift of each side within
        50 mV of its settled value.
-     - bench startup prints both settling times: the outputs @STARTUP_OUT@, the shift
-       @STARTUP_SHIFT@.
+     - bench startup prints both settling times: the outputs 2.0 to 2.3 us at tt, slow and fast, the shift
+       4.3 to 5.9 us.
    * - DR13
      - The bias generator's cascode mrefc was 13 mV below vdsat at tt and 88 mV at fast.
      - margin
      - The master is a diode-connected mrefc on mref, with rcas feeding a separate diode at a
        fifth of ibias. Every output is a count of one 2 uA finger.
-     - bench oppoint, margin_bias_mv: @BIAS_MARGIN@.
+     - bench oppoint, margin_bias_mv: 117.7, 87.3 and 68.3 mV at tt, slow and fast, at least 67.1 mV at the crossings.
    * - DR14
      - The level-shift resistors were single rppd bars of 1.9 mm.
      - blocks the layout
@@ -144,7 +144,7 @@ Review of the first channel
      - margin, zin
      - msource at gm/ID 7 (60 fingers of 6.69 um), rshift re-trimmed so that msink and mfb share
        the margin at that crossing.
-     - crossings ss_low_hot and tt_low_hot: headroom @HOT_MARGIN@, zin @HOT_ZIN@.
+     - crossings ss_low_hot and tt_low_hot: headroom 50.8 mV (ss) and 59.7 mV (tt), zin 46.2 and 45.1 Ohm on the extracted buffer.
    * - DR16
      - At ss with bcs passives the low range trimmed to code 15 and reached 12.371 MHz at 85 C and
        1.08 V.
@@ -152,7 +152,7 @@ Review of the first channel
      - A bank with 6.1 % steps reaches mid-code corners of 9.1 to 16.4 MHz with a code spare at
        each end, and nicbuf.trim predicts the corner from the bank as drawn. The low range's drift
        came from OTA1's output stage driving 150 Ohm, so it runs at 1.4 mA now.
-     - crossings rows f3db_high and f3db_low with 0.15 MHz to spare: @PASSIVES@.
+     - crossings rows f3db_high and f3db_low with 0.15 MHz to spare: 12.87 to 13.14 MHz (high) and 12.63 to 12.95 MHz (low) at ss with bcs passives, 13.19 to 13.45 MHz and 13.05 to 13.29 MHz at ff with wcs passives (codes 12 and 13 at the first, 3 in both ranges at the second).
    * - DR17
      - The offset loop's correction came near the end of its injection range in one mismatch draw.
      - margin, offset
@@ -160,23 +160,23 @@ Review of the first channel
        1 kOhm. The level-shift source is sixteen times larger, and the low range switches in
        thirty more injection units a side.
      - bench offset, rows injection_high and injection_low (3 sigma of 30 draws within a third
-       of the range): @INJECTION@.
+       of the range): at 3 sigma 20.7, 22.2 and 20.0 % (high) and 16.4, 16.7 and 17.5 % (low) at tt, slow and fast, and 24.2 and 17.4 % over 200 draws at tt (make mismatch).
    * - DR18
      - The buffer's sources and sinks differed by about 20 uA a side at slow and fast, which entered
        the TIA.
      - technique
      - The sources' master takes its current from the sink master, and a servo trims it from
        single-finger copies of a source, mcg and sink a side.
-     - bench oppoint, row tia_current: @TIA@ of the 600 uA bias. Bench stab, pm_servo: @PM_SERVO@.
+     - bench oppoint, row tia_current: at most 0.27 % at tt, slow and fast and 0.30 % at the crossings of the 600 uA bias. Bench stab, pm_servo: 58.4 to 65.5 degrees, at least 61.2 at the crossings.
 
 Minor points of that review:
 
 - The cross-coupled load pairs cancel a share of their first stage's conductance that the
   operating point sets, not a width ratio, and the comments now say so. Bench oppoint prints the
   share, and rows share_ota1 and share_ota2 hold every one of 30 mismatch draws at tt below 0.8
-  (@SHARE@).
+  (at most 0.587 and 0.670).
 - The idle trim units' plates are held at vss by a small NMOS on each switch's gate.
 - The trim bench fails when ngspice falls back to a transient operating point, as do the stab and
   oppoint benches.
 - rcm's switch is 12.05 Ohm at ss, 1.08 V, 85 C, against its 11.54 Ohm budget. It was not widened,
-  because zt_low holds at that crossing (@RCM_ZT@).
+  because zt_low holds at that crossing (53.82 dBOhm).
