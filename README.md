@@ -1,11 +1,11 @@
 # nicbuf
 
-nicbuf is one differential receive-baseband channel for a SAW-less LTE receiver on IHP SG13G2. It takes the output current of a passive mixer at a low impedance, in a current buffer with local feedback, and turns it into a voltage for the ADC in a Tow-Thomas biquad with a second-order Butterworth response at 13 MHz. The transimpedance is 66 dBOhm in the high range and 53 dBOhm in the low range. An integrator loop cancels the output offset, and a binary MIM bank trims the corner frequency. The supply is 1.08 to 1.32 V over -20 to 85 C.
+nicbuf is one differential receive-baseband channel for a SAW-less LTE receiver on IHP SG13G2. It takes the output current of a passive mixer at a low impedance, in a regulated common-gate current buffer, and turns it into a voltage for the ADC in a Tow-Thomas biquad with a second-order Butterworth response at 13 MHz. The transimpedance is 66 dBOhm in the high range and 53 dBOhm in the low range. An integrator loop cancels the output offset, and a binary MIM bank trims the corner frequency. The supply is 1.08 to 1.32 V over -20 to 85 C.
 
 ```
-            +--- injection (gm x k in low range) <---- dcoc integrator <---+
-            |                                                             |
- inp/inn -> cb -> vg1 -> ota1 -> v1 -> r4 -> vg2 -> ota2 -> outp/outn ----+--> ADC, 1 pF
+            +--- injection (gm and range x k in low range) <-- dcoc integrator <--+
+            |                                                                    |
+ inp/inn -> cb -> vg1 -> ota1 -> v1 -> r4 -> vg2 -> ota2 -> outp/outn -----------+--> ADC, 1 pF
  (Norton)   |      ^  r2, c1 (v1 to vg1)    c2 (v2 to vg2)      |
             |      +------------- r3, crossed -------------------+
             |      +-- rcm from vdd sets vg1 at 2vdd/3
@@ -13,39 +13,95 @@ nicbuf is one differential receive-baseband channel for a SAW-less LTE receiver 
  ctrl: en, range, trim3..0 -> switch gates (kit standard cells)
 ```
 
+The buffer's common-gate device (mcg) is regulated by a PMOS common-source stage (mfb) whose gate sits a resistor level shift above the input node, so the regulated node clears the supply when slow and cold. PMOS sources feed the common-gate drains, and a servo ties their current to the sinks' so that no bias current enters the biquad. A start-up pulse charges the level shift quickly after enable.
+
 ## Results
 
-Every figure below is from the schematic (transistor level, with estimated wire loads), simulated by `signoff` in ngspice 45 with the kit's models. No block is drawn yet, so no figure comes from an extracted layout, and the stability, model and logic rows have no bench yet. Corner names are those of the locked limits: slow is ss, 1.08 V, -20 C with rppd and MIM at wcs, fast is ff, 1.32 V, 85 C at bcs.
+The current buffer (nicbuf_cb), the bias generator (nicbuf_bias) and the first OTA (nicbuf_ota1) are drawn by layout/core.py and pass the kit's DRC and LVS. Every channel figure below comes from their extracted layouts (Magic, capacitance only, with each device's fingers joined by layout/merge.py) and from the schematics of the other blocks, simulated by `signoff` in ngspice 45 with the kit's models. Corner names are those of the locked limits: tt is 1.2 V and 27 C, slow is ss at 1.08 V and -20 C with rppd and MIM at wcs, fast is ff at 1.32 V and 85 C at bcs.
 
-The table below is from `signoff run signoff/nicbuf.toml` (the run that `make test` makes) on the schematic. Where a row is judged at several supplies and temperatures (the trimmed corners, at 1.08 and 1.32 V and at -20 and 85 C) or over 30 mismatch samples (offset, as mean and three sigma) or in both ranges (power, start-up), the cell gives the range of values. Corners that a row leaves out are marked not run, as the locked limits set them.
+The tables are printed by `python3 doc/results.py` from the values of `signoff run signoff/nicbuf.toml` and `signoff run signoff/crossings.toml`, the runs that `make test` makes. Where a row is judged at several supplies and temperatures (the trimmed corners, held at 1.08 and 1.32 V and at -20 and 85 C), in both ranges, or over 30 mismatch draws, the cell gives the range of values. Mean and 3 sigma rows give mean minus and plus three sigma. A corner that a row leaves out is marked not run. Rows after pm_cmdc are the project's own.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| zt_high | 65 to 67 | 66.01 | 66.76 | 65.2 | dBOhm |
-| zt_low | 52 to 54 | 52.98 | 53.78 | 52.15 | dBOhm |
-| fhp_high | at most 20 | 8.073 | 8.4 | 7.625 | kHz |
-| fhp_low | at most 20 | 8.13 | 8.832 | 7.197 | kHz |
-| f3db_high | 12.35 to 13.65 | 12.83 to 13.04 | 12.97 to 13.1 | 12.75 to 12.98 | MHz |
-| f3db_low | 12.35 to 13.65 | 12.94 to 13.36 | 13.09 to 13.52 | 12.5 to 12.91 | MHz |
-| f3db_mid_high | reported | 12.44 to 12.64 | 10.24 to 10.38 | 15.47 to 15.72 | MHz |
-| f3db_mid_low | reported | 12.15 to 12.56 | 9.944 to 10.33 | 15.2 to 15.64 | MHz |
-| zin | at most 50 | 35.22 | 31.9 | 39.08 | Ohm |
-| im3_high | at least 60 | 84.8 | 83.3 | 85.05 | dB |
-| im3_low | at least 60 | 87.36 | 85.26 | 88.39 | dB |
-| noise | at most 30 | 15.71 | 14.34 | 17.51 | pA/rtHz |
-| offset_high | -20 to 20 | -4.38 to 3.361 | not run | not run | mV |
-| offset_low | -20 to 20 | -4.355 to 3.402 | not run | not run | mV |
-| power | at most 16 | 9.773 to 11.44 | not run | not run | mW |
-| im3_high_stretch | at least 70 (stretch) | 84.8 | 83.3 | 85.05 | dB |
-| im3_low_stretch | at least 70 (stretch) | 87.36 | 85.26 | 88.39 | dB |
-| noise_stretch | at most 20 (stretch) | 15.71 | 14.34 | 17.51 | pA/rtHz |
-| main_tt | 65 to 67 | 66.01 | not run | not run | dBOhm |
-| main | 65 to 67 | 66.01 | 66.76 | 65.2 | dBOhm |
-| startup | at most 200 | 1.992 to 2.02 | 2.249 to 2.256 | 1.711 to 1.802 | us |
+| zt_high | 65 to 67 | 66.03 | 66.78 | 65.22 | dBOhm |
+| zt_low | 52 to 54 | 52.98 | 53.79 | 52.15 | dBOhm |
+| fhp_high | at most 20 | 8.1 | 8.326 | 7.717 | kHz |
+| fhp_low | at most 20 | 8.033 | 8.3 | 7.569 | kHz |
+| f3db_high | 12.35 to 13.65 | 12.89 to 13.15 | 12.93 to 13.2 | 13.07 to 13.32 | MHz |
+| f3db_low | 12.35 to 13.65 | 12.98 to 13.26 | 12.97 to 13.27 | 12.7 to 12.95 | MHz |
+| f3db_mid_high | reported (stretch) | 12.35 to 12.61 | 10.16 to 10.4 | 15.35 to 15.63 | MHz |
+| f3db_mid_low | reported (stretch) | 12.42 to 12.7 | 10.17 to 10.44 | 15.52 to 15.79 | MHz |
+| zin | at most 50 | 35.77 | 32.77 | 39.59 | Ohm |
+| im3_high | at least 60 | 89.24 | 88.28 | 89.17 | dB |
+| im3_low | at least 60 | 94.2 | 92.47 | 94.92 | dB |
+| noise | at most 30 | 15.87 | 14.43 | 17.71 | pA/rtHz |
+| offset_high | -20 to 20, mean and 3 sigma | -3.135 to 3.002 | not run | not run | mV |
+| offset_low | -20 to 20, mean and 3 sigma | -3.135 to 2.999 | not run | not run | mV |
+| power | at most 16 | 11.41 to 13.22 | not run | not run | mW |
+| im3_high_stretch | at least 70 (stretch) | 89.24 | 88.28 | 89.17 | dB |
+| im3_low_stretch | at least 70 (stretch) | 94.2 | 92.47 | 94.92 | dB |
+| noise_stretch | at most 20 (stretch) | 15.87 | 14.43 | 17.71 | pA/rtHz |
+| main_tt | 65 to 67 | 66.03 | not run | not run | dBOhm |
+| main | 65 to 67 | 66.03 | 66.78 | 65.22 | dBOhm |
+| pm_cb | at least 45 | 52.1 | 51.96 | 52.68 | deg |
+| pm_ota1 | at least 45 | 61.88 | 59.51 | 63.34 | deg |
+| pm_ota2 | at least 45 | 51.2 | 51.46 | 51.42 | deg |
+| pm_cm1 | at least 45 | 88.13 | 89.35 | 84.52 | deg |
+| pm_cm2 | at least 45 | 64.78 | 65.78 | 64.31 | deg |
+| pm_dcoc | at least 45 | 90.35 | 90.29 | 90.43 | deg |
+| pm_cmdc | at least 45 | 86.87 | 87.32 | 86.37 | deg |
+| startup | at most 200 | 4.79 to 4.794 | 5.919 to 5.92 | 4.346 | us |
+| headroom | at least 50 | 99.47 | 59.72 | 67.7 | mV |
+| tia_current | at most 1 | 0.2283 | 0.1399 | 0.2692 | % |
+| share_ota1 | at most 0.8, each of 30 draws | 0.5761 to 0.5871 | not run | not run | ratio |
+| share_ota2 | at most 0.8, each of 30 draws | 0.6222 to 0.6698 | not run | not run | ratio |
+| offset_high_extremes | -20 to 20, each of 30 draws | not run | -2.734 to 2.219 | -2.868 to 2.294 | mV |
+| offset_low_extremes | -20 to 20, each of 30 draws | not run | -2.754 to 2.219 | -2.895 to 2.28 | mV |
+| injection_high | -33.3 to 33.3, mean and 3 sigma | -18.99 to 20.66 | -21.31 to 22.17 | -17.42 to 19.95 | % |
+| injection_low | -33.3 to 33.3, mean and 3 sigma | -14.8 to 16.43 | -15.34 to 16.65 | -15.43 to 17.46 | % |
+| pm_servo | at least 45 | 61.54 | 65.46 | 58.44 | deg |
 
-The trim bench sets the code in each range at 1.2 V and 27 C for each process corner and then holds it. It chose codes 7 (high) and 6 (low) at tt, codes 1 (high) and 0 (low) at slow, and 15 in both ranges at fast, so the slow and fast corners use the ends of the bank. At fast the high range is clamped at code 15, where the routine predicts 13.02 MHz from the corner at mid-code. The rows still hold at every corner. The untrimmed corner at mid-code spans 9.9 to 15.7 MHz over the process corners, supplies and temperatures.
+The model and logic rows (model_zt, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold) have no bench yet and stand in [signoff/pending](signoff/pending). Power at the fast corner, which the specification does not judge, is 14.5 mW in the high range and 16.8 mW in the low range (`signoff sim signoff/nicbuf.toml power --corner fast`, extracted core).
 
-Rows not yet met or built stand in [signoff/pending](signoff/pending) with their reason. The design review's findings and the runs that cover them are in [doc/design_review.rst](doc/design_review.rst), and the design failures met on the way in [doc/notes.md](doc/notes.md).
+The trim bench sets the code in each range at 1.2 V and 27 C for each process corner and then holds it. It chose code 7 in both ranges at tt, 3 in both at slow, and 12 (high) and 13 (low) at fast. The bank's step is 6.1 % of its code-0 value, so codes 1 to 14 reach mid-code corners of 9.1 to 16.4 MHz. The untrimmed corner at mid-code spans 10.2 to 15.8 MHz over the three corners, supplies and temperatures.
+
+### Crossings
+
+The same channel at the crossings that the specification's ranges allow, from `signoff run signoff/crossings.toml`: ss at 1.32 V and -20 C (ss_high_cold), ff at 1.08 V and 85 C (ff_low_hot), tt and ss at 1.08 V and 85 C, ss with bcs passives at 1.08 V and -20 C (ss_bcs_cold), and ff with wcs passives at 1.32 V and 85 C (ff_wcs_hot). The trimmed corners carry 0.15 MHz to spare inside the 5 % window where passives and transistors lie at opposite corners. `make crossings` records every short bench there in doc/runs/crossings.txt.
+
+| Row | Limit | ss_high_cold | ff_low_hot | tt_low_hot | ss_low_hot | ss_bcs_cold | ff_wcs_hot | Unit |
+|---|---|---|---|---|---|---|---|---|
+| zt_high | 65 to 67 | 66.81 | 65.19 | 66.07 | 66.87 | 65.09 | 66.92 | dBOhm |
+| zt_low | 52 to 54 | 53.77 | 52.12 | 53.01 | 53.82 | 52.14 | 53.82 | dBOhm |
+| zin | at most 50 | 29.66 | 42.81 | 45.08 | 46.18 | 32.53 | 40.08 | Ohm |
+| noise | at most 30 | 14.52 | 17.63 | 17.11 | 16.73 | 15.28 | 16.6 | pA/rtHz |
+| startup | at most 200 | 5.147 to 5.151 | 3.768 to 3.769 | 4.59 to 4.591 | 5.508 to 5.509 | 4.984 | 5.186 | us |
+| f3db_high | 12.5 to 13.5 | not run | not run | not run | not run | 12.87 to 13.14 | 13.19 to 13.45 | MHz |
+| f3db_low | 12.5 to 13.5 | not run | not run | not run | not run | 12.63 to 12.95 | 13.05 to 13.29 | MHz |
+| headroom | at least 50 | 96.65 | 64.37 | 59.74 | 50.82 | 59.96 | 74.17 | mV |
+| tia_current | at most 1 | 0.2531 | 0.1463 | 0.0812 | 0.0162 | 0.124 | 0.3045 | % |
+| pm_cb | at least 45 | 50.43 | 54.14 | 54.7 | 55 | 51.2 | 53.55 | deg |
+| pm_ota1 | at least 45 | 57.88 | 63.58 | 65.61 | 66.99 | 57.4 | 64.2 | deg |
+| pm_ota2 | at least 45 | 51.49 | 51.87 | 53.11 | 54.56 | 48.68 | 54.09 | deg |
+| pm_cm1 | at least 45 | 89.67 | 84.83 | 86.82 | 88.44 | 84.91 | 89.15 | deg |
+| pm_cm2 | at least 45 | 62.48 | 66.77 | 69.05 | 71.19 | 64.25 | 65.97 | deg |
+| pm_dcoc | at least 45 | 90.18 | 90.61 | 90.61 | 90.63 | 90.32 | 90.4 | deg |
+| pm_cmdc | at least 45 | 87.08 | 86.59 | 87.03 | 87.4 | 86.83 | 86.93 | deg |
+| pm_servo | at least 45 | 63.35 | 61.17 | 64.96 | 68.37 | 61.69 | 62.36 | deg |
+
+### Drawn cells
+
+Each drawn cell has its own configuration, with one row on the cell alone, judged on its extracted layout.
+
+| Cell | Size | Row | Limit | tt | slow | fast | Unit |
+|---|---|---|---|---|---|---|---|
+| nicbuf_ota1 | 85 x 181 um | gain-bandwidth as the first integrator (ota1_gbw) | at least 300 | 418.6 | 412.0 | 414.4 | MHz |
+| nicbuf_cb | 265 x 479 um | input impedance with the biquad's input (cb_zin) | at most 50 | 34.8 | 31.3 | 39.3 | Ohm |
+| nicbuf_bias | 129 x 252 um | worst output current error (bias_current) | at most 3 | 0.78 | 2.45 | 1.06 | % |
+
+![nicbuf_cb](doc/nicbuf_cb.png)
+
+The design review's findings and the runs that cover them are in [doc/design_review.rst](doc/design_review.rst), and the design failures met on the way in [doc/notes.md](doc/notes.md).
 
 ## Pins
 
@@ -61,14 +117,14 @@ Rows not yet met or built stand in [signoff/pending](signoff/pending) with their
 
 ## Use
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Python 3.11 with NumPy and pytest, and `signoff`, the sign-off command installed on the build machines. `signoff` runs the benches at every corner and holds each figure to the specification's limits, which are locked in `signoff/nicbuf.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Magic and KLayout as installed with the kit's tools, Python 3.11 with NumPy, pytest, gdstk and klayout (from PyPI), and `signoff`, the sign-off command installed on the build machines. `signoff` runs the benches at every corner, checks the drawn cells' DRC and LVS, and holds each figure to the specification's limits, which are locked in `signoff/nicbuf.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ```
 make            # the whole channel at typical: main (10 uA at 1 MHz, transient) and zt (AC, both ranges)
-make test       # the unit tests, the sizing script and the whole sign-off, as CI runs them
+make test       # the unit tests, the sizing script, the drawn cells and the whole sign-off, as CI runs them
 ```
 
-Other targets: `make gmid` rebuilds the gm/ID tables and the switch on-resistance (ngspice), `python3 -m nicbuf.sizing` prints every device with the reason for its size, and `make dr8` repeats the two-tone test with both tones 10 dB lower (recorded in doc/runs, outside CI).
+Other targets: `make layout` draws and extracts the drawn cells under build/, `make crossings` runs the short benches at the crossings and `make mismatch` the offset bench over 200 mismatch draws at tt (both recorded in doc/runs, outside CI), `make dr8` repeats the two-tone test with both tones 10 dB lower, and `make gmid` rebuilds the gm/ID tables and the switch on-resistance. `python3 -m nicbuf.sizing` prints every device with the reason for its size.
 
 The trim routine takes the -3 dB corner measured at mid-code (8) in each range at 1.2 V and 27 C, and returns the code for each range:
 
@@ -80,10 +136,11 @@ python3 -m nicbuf.trim --high 12.6e6 --low 12.5e6
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one subcircuit a file, sizes with their reasons, wire loads in circuits/wires/ |
-| benches/ | ngspice decks and the trim bench |
-| nicbuf/ | measurements, trim routine, gm/ID look-ups and sizing |
+| circuits/ | one subcircuit a file, sizes with their reasons, wire loads of the blocks not drawn in circuits/wires/ |
+| benches/ | ngspice decks, the trim, stability and operating-point benches, and the drawn cells' block benches |
+| layout/ | the script that draws the core from the kit's PCells, and the one that joins extracted fingers |
+| nicbuf/ | measurements, trim routine, loop-gain margins, netlist rewiring, gm/ID look-ups and sizing |
 | gmid/ | the gm/ID deck and its tables (generated by `make gmid`) |
-| signoff/ | locked limits, the configuration and the pending list |
+| signoff/ | locked limits, the configurations and the pending list |
 | tests/ | pytest, planted faults in tests/faults |
-| doc/ | design review, design notes, runs recorded outside CI |
+| doc/ | design review, design notes, layout pictures, runs recorded outside CI |
