@@ -64,6 +64,18 @@ def fixed(name, kind, width, length, fingers, reason):
     return Device(name, kind, width, length, fingers, reason)
 
 
+def finger_counts(kind, current, gm_id, length, most_finger=5e-6):
+    """A maker of devices that are counts of one finger carrying this current at this gm/ID."""
+    unit = mos("unit", kind, current, gm_id, length, "", most_finger)
+    vdsat = at_gm_id(kind, length, gm_id).vdsat
+
+    def count(name, fingers, reason):
+        return fixed(name, kind, unit.width * fingers, unit.length, fingers,
+                     f"{reason} ({fingers} x {current * 1e6:g} uA, gm/ID {gm_id:g}, vdsat {vdsat * 1e3:.0f} mV)")
+
+    return count
+
+
 @dataclasses.dataclass
 class Resistor:
     name: str
@@ -363,18 +375,8 @@ def size_cb():
     um = 1e-6
 
     # every source and sink is a count of one 10 uA finger, so the servo's copies are single fingers
-    source_finger = mos("source", pmos, 10e-6, 7, 2 * um, "", most_finger=10 * um)
-    sink_finger = mos("sink", nmos, 10e-6, 8, 4 * um, "", most_finger=10 * um)
-    source_vdsat = at_gm_id(pmos, 2 * um, 7).vdsat
-    sink_vdsat = at_gm_id(nmos, 4 * um, 8).vdsat
-
-    def source(name, fingers, reason):
-        return fixed(name, pmos, source_finger.width * fingers, source_finger.length, fingers,
-                     f"{reason} ({fingers} x 10 uA, gm/ID 7, vdsat {source_vdsat * 1e3:.0f} mV)")
-
-    def sink(name, fingers, reason):
-        return fixed(name, nmos, sink_finger.width * fingers, sink_finger.length, fingers,
-                     f"{reason} ({fingers} x 10 uA, gm/ID 8, vdsat {sink_vdsat * 1e3:.0f} mV)")
+    source = finger_counts(pmos, 10e-6, 7, 2 * um, most_finger=10 * um)
+    sink = finger_counts(nmos, 10e-6, 8, 4 * um, most_finger=10 * um)
 
     mdiode = mos("mdiode", pmos, 20e-6, 10, 1 * um, "diode on ib, low vsg leaves the bias output its headroom")
     mcg = mos("mcg", nmos, 600e-6, 15.7, 0.13 * um, "common gate, 9 mS for zin, shortest channel so that its gate adds little to the loop")
@@ -433,18 +435,8 @@ def size_bias():
     um = 1e-6
 
     # 2 uA fingers, so that mrefd, mref and the outputs are finger counts of one device
-    finger = mos("mref", nmos, 2e-6, 18, 1 * um, "")
-    cascode = mos("mrefc", nmos, 2e-6, 20, 0.5 * um, "")
-    finger_vdsat = at_gm_id(nmos, 1 * um, 18).vdsat
-    cascode_vdsat = at_gm_id(nmos, 0.5 * um, 20).vdsat
-
-    def master(name, fingers, reason):
-        return fixed(name, nmos, finger.width * fingers, finger.length, fingers,
-                     f"{reason} ({fingers} x 2 uA, gm/ID 18, vdsat {finger_vdsat * 1e3:.0f} mV)")
-
-    def cascoded(name, fingers, reason):
-        return fixed(name, nmos, cascode.width * fingers, cascode.length, fingers,
-                     f"{reason} ({fingers} x 2 uA, gm/ID 20, vdsat {cascode_vdsat * 1e3:.0f} mV)")
+    master = finger_counts(nmos, 2e-6, 18, 1 * um)
+    cascoded = finger_counts(nmos, 2e-6, 20, 0.5 * um)
 
     return [
         master("mref", 4, "master, 8 uA"),
