@@ -19,7 +19,7 @@ The buffer's common-gate device (mcg) is regulated by a PMOS common-source stage
 
 The current buffer (nicbuf_cb), the bias generator (nicbuf_bias) and the first OTA (nicbuf_ota1) are drawn by layout/core.py and pass the kit's DRC and LVS. Every channel figure below comes from their extracted layouts (Magic, capacitance only, with each device's fingers joined by layout/merge.py) and from the schematics of the other blocks, simulated by `signoff` in ngspice 45 with the kit's models. Corner names are those of the locked limits: tt is 1.2 V and 27 C, slow is ss at 1.08 V and -20 C with rppd and MIM at wcs, fast is ff at 1.32 V and 85 C at bcs.
 
-The tables are printed by `python3 doc/results.py` from the values of `signoff run signoff/nicbuf.toml` and `signoff run signoff/crossings.toml`, the runs that `make test` makes. Where a row is judged at several supplies and temperatures (the trimmed corners, held at 1.08 and 1.32 V and at -20 and 85 C), in both ranges, or over 30 mismatch draws, the cell gives the range of values. Mean and 3 sigma rows give mean minus and plus three sigma. A corner that a row leaves out is marked not run. Rows after pm_cmdc are the project's own.
+The tables are printed by `python3 doc/results.py` from the values of `signoff run signoff/nicbuf.toml` and `signoff run signoff/crossings.toml`, the runs that `make test` makes. Where a row is judged at several supplies and temperatures (the trimmed corners, held at 1.08 and 1.32 V and at -20 and 85 C), in both ranges, or over 30 mismatch draws, the cell gives the range of values. Mean and 3 sigma rows give mean minus and plus three sigma. A corner that a row leaves out is marked not run. Rows after startup are the project's own.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
