@@ -5,9 +5,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from nicbuf import netlist  # noqa: E402
 from nicbuf.spice import run  # noqa: E402
+from stab import channel  # noqa: E402
 
 BLOCKS = ("xbias", "xcb", "xota1", "xota2", "xdcoc")
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -75,7 +77,7 @@ def parse(output):
     return values
 
 
-def deck(header, cells_path, channel_text, blocks, top):
+def deck(header, cells_path, channel_text, blocks):
     probes = []
     for instance, cell in blocks.items():
         for device in devices(cell):
@@ -108,23 +110,19 @@ def value(values, key):
 
 
 def main():
-    sys.path.insert(0, str(ROOT / "benches"))
-    import stab
-
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     cells_path = Path(os.environ["SIGNOFF_NETLIST"])
     cells = netlist.subcircuits(cells_path.read_text())
     leaf = {name: cell.ports for name, cell in cells.items()}
     top = netlist.parent_of(ROOT / "circuits" / "nicbuf.sp", "nicbuf")
-    instances = {netlist.instance(line, leaf).name: netlist.instance(line, leaf).cell
-                 for line in top.body if line.lower().startswith("x")}
+    instances = {item.name: item.cell for item in (netlist.instance(line, leaf) for line in top.body if line.lower().startswith("x"))}
     blocks = {name: cells[instances[name]] for name in BLOCKS}
     cuts = [netlist.Cut("xcb", "outp"), netlist.Cut("xcb", "outn")]
     parent_text, parent_ports, _ = netlist.rewired(top, leaf, cuts, "nicbuf_open", ROOT / "circuits")
-    channel_text, _ = stab.channel(parent_text, parent_ports)
+    channel_text, _ = channel(parent_text, parent_ports)
 
-    runs = ranges(run(folder, "oppoint", deck(header, cells_path, channel_text, blocks, top)))
+    runs = ranges(run(folder, "oppoint", deck(header, cells_path, channel_text, blocks)))
 
     worst_all = None
     for instance, cell in blocks.items():
