@@ -203,10 +203,14 @@ def band_worst(frequency, values, low, high, sense):
     frequency, values = np.asarray(frequency, float), np.asarray(values, float)
     if frequency.shape != values.shape:
         raise MeasureError("frequency and values need the same length")
-    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
-    if not inside.any() or frequency.min() > low * (1 + 1e-9) or frequency.max() < high * (1 - 1e-9):
+    if frequency.min() > low * (1 + 1e-9) or frequency.max() < high * (1 - 1e-9):
         raise MeasureError(f"the sweep does not span {low:g} to {high:g} Hz")
-    return worst(values[inside], sense)
+    inside = (frequency >= low) & (frequency <= high)
+
+    # the edges are interpolated in log frequency, because a steep response peaks between grid points there
+    order = np.argsort(frequency)
+    edges = np.interp(np.log10([low, high]), np.log10(frequency[order]), values[order])
+    return worst(np.concatenate([values[inside], edges]), sense)
 
 
 def buffer_impedance(frequency, node_volts, source_ohms=1e3, source_farads=0.3e-12):

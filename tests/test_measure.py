@@ -105,6 +105,14 @@ def test_band_worst_looks_only_inside_the_band():
         measure.band_worst(frequency[:3], rising[:3], 1e6, 150e6, "max")
 
 
+def test_band_worst_reads_the_edge_between_grid_points():
+    frequency = np.array([1e5, 1e6, 1e7, 1e8, 1e9])
+    rising = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    assert measure.band_worst(frequency, rising, 1e6, 10 ** 8.5, "max") == pytest.approx(3.5)
+    assert measure.band_worst(frequency, rising[::-1], 10 ** 5.5, 1e7, "max") == pytest.approx(3.5)
+    assert measure.band_worst(frequency, rising, 10 ** 5.5, 1e7, "min") == pytest.approx(0.5)
+
+
 def test_buffer_impedance_removes_the_source_branch():
     frequency = np.array([1e6, 150e6])
     buffer = np.array([30.0, 40.0 + 10j])
