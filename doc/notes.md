@@ -141,3 +141,17 @@ These were met while drawing nicbuf_ota1, nicbuf_cb and nicbuf_bias with layout/
 **Input impedance lost to the wiring of the buffer loop.** The first drawn nicbuf_cb gave 48.2, 42.7 and 54.9 Ohm at tt, slow and fast (bench cb), against 31.8 Ohm at tt for the schematic without wire loads. gatep carried 84 fF and drivep 109 fF, where the old estimate had 20 fF on gatep alone, because both ran out to trunks at the side of the cell, gatep went on to its compensation capacitor in the capacitor field, and every drain stripe of mfb had its own stub beside two vdd stubs. With those capacitances taken out of the extracted netlist the bench gave 33.3 Ohm at tt, so the loop's wiring was the cause. The common-gate pair, the feedback sinks and the feedback stages now share one channel, in which drive and gate stay local to the channel. ccomp sits over that channel with its top plate dropped straight onto the gate track, and the drains of mfb join on one Metal2 band. gatep now carries 12.9 fF and drivep 35.5 fF, and the bench gives 37.4, 33.6 and 42.1 Ohm. The bias diode had to leave the feedback row, because its nbias stubs crossed the drivep stubs.
 
 **Long tracks at the minimum spacing.** With the channels' Metal4 tracks 0.3 um apart, outp carried 207 fF, half of it to vdd, and inp 357 fF. Each of their tracks ran beside its neighbours over the whole row and on to its trunk. At the crossing ss_low_hot the channel's zin was 49.6 Ohm (bench zin, extracted core) against 42.0 Ohm on the schematic. Tracks now sit on a 1 um pitch and trunks on a 1.5 um pitch, which brings outp to 150 fF and inp to 246 fF, and zin there to 49.0 Ohm. The bench cb gives 36.9, 33.2 and 41.5 Ohm at tt, slow and fast.
+
+## Control logic
+
+These were met while writing the testbenches of rtl/nicbuf_ctrl.sv and the logic bench (benches/logic.py), which runs them in Icarus and co-simulates the RTL with the Verilog-A model in ngspice.
+
+**Named assignment patterns.** The reference table of the self-checking bench first filled its struct of gates with named assignment patterns, which Icarus 13 rejects as a syntax error (iverilog -g2012 on rtl/nicbuf_ctrl_tb.sv). Each field is now set on a line of its own.
+
+**Variable index into a struct member.** Icarus then refused the expected trim bits read as `want.tb[bit_index]` inside a loop, because it takes the index as a constant expression. The expected vectors are copied into plain vectors before the loop.
+
+**Reset figure copied to stderr.** The bench passed every Icarus line that began with "unknown" on to stderr, to show unknown outputs in the log, and so the reset test's own figure line went there too (scratch run of benches/logic.py with a broken header). Only lines that begin with "mismatch:" or "unknown:" are passed on now.
+
+**Co-simulation without logic.** In a scratch run whose sim_args named a compiled RTL file that did not exist, d_cosim printed "Unable to open input file" and ngspice ran the transient to its end without an error, with every gate held at 0. The bench now stops with an error on any such line from Icarus, so that a co-simulation without the RTL never prints figures. Note that d_cosim's outputs are also 0 at the operating point, before Icarus has evaluated the RTL, so the sequence starts with en low, where the model ignores the other gates.
+
+**Count of co-simulation checks.** The first pytest of the bench's checks expected 12 of them, while the bench makes 11 (two steps with en low, four in each range and the low range's trim span). The test was wrong and now expects 11.
