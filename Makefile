@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 SPICEINIT := build/spiceinit
 
-.PHONY: all main test pytest signoff sizing layout gmid dr8 crossings mismatch clean
+.PHONY: all main test pytest signoff sizing layout gmid dr8 crossings mismatch datasheet clean
 
 all: main
 
@@ -70,6 +70,14 @@ crossings: layout
 mismatch: layout
 	mkdir -p doc/runs
 	signoff sim signoff/nicbuf.toml offset --corner tt --samples 200 | tee doc/runs/mismatch_tt.txt
+
+# zt and zin at the three corners for the datasheet's curves, then the pictures (outside CI)
+datasheet: layout
+	mkdir -p build/datasheet
+	for corner in tt slow fast; do for bench in zt zin; do echo "$$corner $$bench"; done; done | \
+	  xargs -P 3 -n 2 sh -c 'signoff sim signoff/nicbuf.toml $$1 --corner $$0 --out build/datasheet/$$0_$$1 > build/datasheet/$$0_$$1.txt 2>&1'
+	$(PYTHON) doc/plots.py
+	for cell in $(DRAWN); do $(PYTHON) doc/layout_png.py build/gds/$$cell.gds doc/$$cell.png || exit 1; done
 
 clean:
 	rm -rf build
