@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 SPICEINIT := build/spiceinit
 
-.PHONY: all main test pytest signoff sizing layout gmid dr8 crossings mismatch clean
+.PHONY: all main test pytest signoff sizing layout gmid dr8 crossings mismatch flow ctrl clean
 
 all: main
 
@@ -70,6 +70,14 @@ crossings: layout
 mismatch: layout
 	mkdir -p doc/runs
 	signoff sim signoff/nicbuf.toml offset --corner tt --samples 200 | tee doc/runs/mismatch_tt.txt
+
+# control logic through the stock openroad flow, judged as the bench flow. after a change to the
+# logic or its constraints, make ctrl writes circuits/ctrl.sp from the new routed netlist
+flow:
+	signoff sim signoff/nicbuf.toml flow --corner tt
+
+ctrl:
+	$(PYTHON) flow/ctrl_spice.py build/flow/results/ihp-sg13g2/nicbuf_ctrl/base/6_final.v
 
 clean:
 	rm -rf build

@@ -141,3 +141,15 @@ These were met while drawing nicbuf_ota1, nicbuf_cb and nicbuf_bias with layout/
 **Input impedance lost to the wiring of the buffer loop.** The first drawn nicbuf_cb gave 48.2, 42.7 and 54.9 Ohm at tt, slow and fast (bench cb), against 31.8 Ohm at tt for the schematic without wire loads. gatep carried 84 fF and drivep 109 fF, where the old estimate had 20 fF on gatep alone, because both ran out to trunks at the side of the cell, gatep went on to its compensation capacitor in the capacitor field, and every drain stripe of mfb had its own stub beside two vdd stubs. With those capacitances taken out of the extracted netlist the bench gave 33.3 Ohm at tt, so the loop's wiring was the cause. The common-gate pair, the feedback sinks and the feedback stages now share one channel, in which drive and gate stay local to the channel. ccomp sits over that channel with its top plate dropped straight onto the gate track, and the drains of mfb join on one Metal2 band. gatep now carries 12.9 fF and drivep 35.5 fF, and the bench gives 37.4, 33.6 and 42.1 Ohm. The bias diode had to leave the feedback row, because its nbias stubs crossed the drivep stubs.
 
 **Long tracks at the minimum spacing.** With the channels' Metal4 tracks 0.3 um apart, outp carried 207 fF, half of it to vdd, and inp 357 fF. Each of their tracks ran beside its neighbours over the whole row and on to its trunk. At the crossing ss_low_hot the channel's zin was 49.6 Ohm (bench zin, extracted core) against 42.0 Ohm on the schematic. Tracks now sit on a 1 um pitch and trunks on a 1.5 um pitch, which brings outp to 150 fF and inp to 246 fF, and zin there to 49.0 Ohm. The bench cb gives 36.9, 33.2 and 41.5 Ohm at tt, slow and fast.
+
+## Control logic
+
+nicbuf_ctrl runs through the kit's stock OpenROAD flow in the bench flow (flow/run.py), and circuits/ctrl.sp is written from the routed netlist by flow/ctrl_spice.py. The bench counts routing DRC with the detailed router's own checker. In a scratch copy of the routed database with wire25 moved onto wire27, that checker reported four violations (a short, a spacing and two minimum areas), and tests/cases/drc_violations.rpt is that report.
+
+**Placement stopped on lob's load.** The first `make finish` stopped in global placement (3_3_place_gp) with RSZ-2008, "wire step options empty", while rebuffering wire25, a buffer that repair_design had just put on lob. lob carries 28.3 pF, six times the largest max_capacitance in the kit's Liberty (4.8 pF for sg13g2_buf_16), so the rebuffering works past every table. Placement is no longer timing driven (GPL_TIMING_DRIVEN = 0), and the flow then ran to the end.
+
+**Switch gates past the kit's electrical limits.** No kit cell drives lob, ltb3 (8.4 pF) or tb3 (2.5 pF) within Liberty's limits, and the resizer cannot split the load of a port. The routed design keeps three max_capacitance violations (lob on sg13g2_buf_16, ltb3 and tb3 on sg13g2_buf_8 against 2.4 pF) and two max_transition violations (lob at 11.7 ns and ltb3 at 6.7 ns at the slow library corner, against 2.5 ns). The delays of these outputs are extrapolated from the tables, so their slack is an estimate. The bench prints both counts (flow.max_cap_violations and flow.max_slew_violations), no row judges them, and this stays open. The edges themselves are simulated at transistor level in every channel bench, which still meets its rows with the routed netlist.
+
+**No DRC count in the first bench run.** The first `signoff sim signoff/nicbuf.toml flow --corner tt` exited with "no count for drc in the report" and printed no figure, because flow/run.py looked for that count among the OpenROAD log's results while it is read from the checker's report file. The log is now parsed for the other counts only.
+
+**Hand netlist against the routed one.** With the hand-written circuits/ctrl.sp still committed, the bench printed ctrl_differing_lines = 54 and missed the ctrl_netlist row, while decode_errors was 0, so the hand netlist decodes all 64 input codes correctly. circuits/ctrl.sp was then written by `make ctrl`.
