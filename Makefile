@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 SPICEINIT := build/spiceinit
 
-.PHONY: all main test pytest signoff sizing layout gmid dr8 crossings mismatch datasheet clean
+.PHONY: all main test pytest signoff sizing layout gmid dr8 crossings mismatch datasheet flow ctrl clean
 
 all: main
 
@@ -78,6 +78,14 @@ datasheet: layout
 	  xargs -P 3 -n 2 sh -c 'signoff sim signoff/nicbuf.toml $$1 --corner $$0 --out build/datasheet/$$0_$$1 > build/datasheet/$$0_$$1.txt 2>&1'
 	$(PYTHON) doc/plots.py
 	for cell in $(DRAWN); do $(PYTHON) doc/layout_png.py build/gds/$$cell.gds doc/$$cell.png || exit 1; done
+
+# control logic through the stock openroad flow, judged as the bench flow. after a change to the
+# logic or its constraints, make ctrl writes circuits/ctrl.sp from the new routed netlist
+flow:
+	signoff sim signoff/nicbuf.toml flow --corner tt
+
+ctrl:
+	$(PYTHON) flow/ctrl_spice.py build/flow/results/ihp-sg13g2/nicbuf_ctrl/base/6_final.v
 
 clean:
 	rm -rf build

@@ -144,6 +144,16 @@ These were met while drawing nicbuf_ota1, nicbuf_cb and nicbuf_bias with layout/
 
 ## Control logic
 
+nicbuf_ctrl runs through the kit's stock OpenROAD flow in the bench flow (flow/run.py), and circuits/ctrl.sp is written from the routed netlist by flow/ctrl_spice.py. The bench counts routing DRC with the detailed router's own checker. In a scratch copy of the routed database with wire25 moved onto wire27, that checker reported four violations (a short, a spacing and two minimum areas), and tests/cases/drc_violations.rpt is that report.
+
+**Placement stopped on lob's load.** The first `make finish` stopped in global placement (3_3_place_gp) with RSZ-2008, "wire step options empty", while rebuffering wire25, a buffer that repair_design had just put on lob. lob carries 28.3 pF, six times the largest max_capacitance in the kit's Liberty (4.8 pF for sg13g2_buf_16), so the rebuffering works past every table. Placement is no longer timing driven (GPL_TIMING_DRIVEN = 0), and the flow then ran to the end.
+
+**Switch gates past the kit's electrical limits.** No kit cell drives lob, ltb3 (8.4 pF) or tb3 (2.5 pF) within Liberty's limits, and the resizer cannot split the load of a port. The routed design keeps three max_capacitance violations (lob on sg13g2_buf_16, ltb3 and tb3 on sg13g2_buf_8 against 2.4 pF) and two max_transition violations (lob at 11.7 ns and ltb3 at 6.7 ns at the slow library corner, against 2.5 ns). The delays of these outputs are extrapolated from the tables, so their slack is an estimate. The bench prints both counts (flow.max_cap_violations and flow.max_slew_violations), no row judges them, and this stays open. The edges themselves are simulated at transistor level in every channel bench, which still meets its rows with the routed netlist.
+
+**No DRC count in the first bench run.** The first `signoff sim signoff/nicbuf.toml flow --corner tt` exited with "no count for drc in the report" and printed no figure, because flow/run.py looked for that count among the OpenROAD log's results while it is read from the checker's report file. The log is now parsed for the other counts only.
+
+**Hand netlist against the routed one.** With the hand-written circuits/ctrl.sp still committed, the bench printed ctrl_differing_lines = 54 and missed the ctrl_netlist row, while decode_errors was 0, so the hand netlist decodes all 64 input codes correctly. circuits/ctrl.sp was then written by `make ctrl`.
+
 These were met while writing the testbenches of rtl/nicbuf_ctrl.sv and the logic bench (benches/logic.py), which runs them in Icarus and co-simulates the RTL with the Verilog-A model in ngspice.
 
 **Named assignment patterns.** The reference table of the self-checking bench first filled its struct of gates with named assignment patterns, which Icarus 13 rejects as a syntax error (iverilog -g2012 on rtl/nicbuf_ctrl_tb.sv). Each field is now set on a line of its own.
