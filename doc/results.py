@@ -38,7 +38,20 @@ def cell(values):
     return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
 
 
-def table(config, corners):
+SOURCES = {
+    "model": "model, parameters from block runs",
+    "logic": "RTL in Icarus, and the model",
+    "flow": "routed netlist",
+}
+CHANNEL = "extracted core, other blocks schematic"
+
+
+def source(spec):
+    bench = spec["figure"].split(".")[0]
+    return SOURCES.get(bench, CHANNEL), bench
+
+
+def table(config, corners, datasheet=False):
     values_path = ROOT / "build" / "signoff" / Path(config).stem / "spec" / "values.csv"
     if not values_path.exists():
         sys.exit(f"error: {values_path} is missing; run signoff run {config} first")
@@ -51,12 +64,15 @@ def table(config, corners):
                 sys.exit(f"error: {values_path}: no corner in {record['where']!r}")
             found.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
     specs = rows_of(config)
-    lines = ["| Row | Limit | " + " | ".join(corners) + " | Unit |", "|---" * (len(corners) + 3) + "|"]
+    extra = ["Source", "Bench"] if datasheet else []
+    lines = ["| Row | Limit | " + " | ".join(corners + ["Unit"] + extra) + " |", "|---" * (len(corners) + 3 + len(extra)) + "|"]
     for name, spec in specs.items():
         if name not in found:
             continue
-        cells = [cell(found[name].get(corner, [])) for corner in corners]
-        lines.append(f"| {name} | {limit(spec)} | " + " | ".join(cells) + f" | {spec.get('unit', '')} |")
+        cells = [cell(found[name].get(corner, [])) for corner in corners] + [spec.get("unit", "")]
+        if datasheet:
+            cells += list(source(spec))
+        lines.append(f"| {name} | {limit(spec)} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
@@ -64,8 +80,9 @@ def main():
     parser = argparse.ArgumentParser(prog="python3 doc/results.py")
     parser.add_argument("config", nargs="?", default="signoff/nicbuf.toml")
     parser.add_argument("--corners", nargs="+", default=["tt", "slow", "fast"])
+    parser.add_argument("--datasheet", action="store_true", help="add each row's source and bench")
     arguments = parser.parse_args()
-    print(table(arguments.config, arguments.corners))
+    print(table(arguments.config, arguments.corners, arguments.datasheet))
 
 
 if __name__ == "__main__":
