@@ -2,14 +2,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 SPICEINIT := build/spiceinit
 
-.PHONY: all main test pytest signoff sizing layout gmid dr8 crossings mismatch clean
+.PHONY: all main test pytest signoff sizing layout model gmid dr8 crossings mismatch clean
 
 all: main
 
-main: layout
+main: layout model
 	signoff sim signoff/nicbuf.toml main zt --corner tt
 
-test: pytest sizing layout signoff
+test: pytest sizing layout model signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -27,6 +27,13 @@ layout:
 	  signoff extract -D netlist= signoff/$$cell.toml $$cell && \
 	  $(PYTHON) layout/merge.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
 	done
+
+# the channel's verilog-a model, which the model bench loads
+model: build/model/nicbuf.osdi
+
+build/model/nicbuf.osdi: model/nicbuf.va
+	mkdir -p build/model
+	openvaf model/nicbuf.va -o $@
 
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -1,39 +1,84 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-// the channel behind its decoder, as a half circuit of the differential signal
+// the channel behind its decoder, as a half circuit of the differential signal: a differential
+// voltage counts half and a floating current whole. the defaults are the typical block figures.
 module nicbuf_model(inp, inn, outp, outn, bias_en, lob, tb3, tb2, tb1, tb0, ltb3, ltb2, ltb1, ltb0, vdd, vss);
   inout inp, inn, outp, outn, vdd, vss;
   input bias_en, lob, tb3, tb2, tb1, tb0, ltb3, ltb2, ltb1, ltb0;
   electrical inp, inn, outp, outn, bias_en, lob, tb3, tb2, tb1, tb0, ltb3, ltb2, ltb1, ltb0, vdd, vss;
-  electrical g1, n1, a1, g2, n2, a2, h;
+  electrical xcm, bp, bn, jp, jn, lpnode, lnnode;
+  electrical g1, a1, v1, g2, a2, v2, h, e1, e2;
 
-  // buffer
-  parameter real rin = 35;             // differential input resistance
-  parameter real vx = 0.35;            // input common mode
-  parameter real alpha = 1.0;          // current gain into the biquad
+  // buffer, differential: rin + k3 i^3 in series with rx parallel lin
+  parameter real rin = 8.1112;
+  parameter real rx = 257.06;
+  parameter real lin = 3.6081e-08;
+  parameter real k3 = 3.333e+06;
+  parameter real vx = 0.39563;
+  parameter real alpha = 0.99927;
+  parameter real in_cb = 8.708e-12;
+  parameter real fn_cb = 1.006e-16;
 
-  // biquad, high range, per side
-  parameter real r2 = 1.0e3;
-  parameter real r3 = 1.0e3;
-  parameter real r4 = 2.0e3;
-  parameter real cfix = 5.82e-12;      // bank at code 0
-  parameter real cunit = 0.355e-12;    // one trim step
-  parameter real k = 4.467;            // range ratio
+  // range network per side: high-range resistor, its low-range unit with the switch on,
+  // and what the unit's off switch puts across the resistor
+  parameter real r2 = 1000.3;
+  parameter real r2u = 288.61;
+  parameter real cr2 = 2.7901e-13;
+  parameter real r3 = 1008.1;
+  parameter real r3u = 291.24;
+  parameter real cr3 = 2.5926e-13;
+  parameter real r4 = 2000.5;
+  parameter real r4u = 577.84;
+  parameter real cr4 = 1.3978e-13;
+  parameter real rcm = 2000.2;
+  parameter real rcmu = 574.24;
 
-  // amplifiers: dc gain and unity-gain frequency
-  parameter real a1dc = 1000;
-  parameter real f1 = 400e6;
-  parameter real a2dc = 1000;
-  parameter real f2 = 400e6;
+  // bank at code 0 in the high range, and what each unit adds when its switch is on
+  parameter real cbase = 5.9906e-12;
+  parameter real ct0 = 3.7474e-13;
+  parameter real ct1 = 7.4744e-13;
+  parameter real ct2 = 1.492e-12;
+  parameter real ct3 = 2.9864e-12;
+  parameter real cl = 2.1344e-11;
+  parameter real clt0 = 1.294e-12;
+  parameter real clt1 = 2.5874e-12;
+  parameter real clt2 = 5.1722e-12;
+  parameter real clt3 = 1.0334e-11;
 
-  // offset loop high-pass corner
-  parameter real fhp = 8e3;
+  // amplifiers loaded as in the channel: dc gain, unity-gain frequency, second pole, each range
+  parameter real a1dc = 262.58;
+  parameter real f1 = 4.1469e+08;
+  parameter real f1p2 = 2.3978e+08;
+  parameter real a1dc_low = 82.993;
+  parameter real f1_low = 2.8403e+08;
+  parameter real f1p2_low = 7.2825e+07;
+  parameter real a2dc = 358.36;
+  parameter real f2 = 3.7231e+08;
+  parameter real f2p2 = 1.3854e+08;
+  parameter real a2dc_low = 130.53;
+  parameter real f2_low = 2.7228e+08;
+  parameter real f2p2_low = 5.5603e+07;
+  parameter real en1 = 1.2218e-09;
+  parameter real fn1 = 7.4461e-13;
+  parameter real en2 = 2.2208e-09;
+  parameter real fn2 = 9.6601e-12;
 
-  // output resistance
+  // offset loop: injection per output volt at dc, integrator pole, injection noise
+  parameter real gdc = 0.1276;
+  parameter real fdc = 62.496;
+  parameter real in_dc = 2.5814e-12;
+  parameter real gdc_low = 0.56456;
+  parameter real fdc_low = 63.087;
+  parameter real in_dc_low = 4.5811e-12;
+
   parameter real rout = 10;
 
-  real vsup, on, low, code, code_low, scale, c1, c2, wp1, wp2, icb;
+  // scale of the nodes that carry a current as a voltage
+  localparam real rs = 1e3;
+
+  real vsup, on, low, high, c1, c2, cswitch, gr2, gr3, gr4, grcm, ip, in, ib;
+  real a1gain, w1, w12, a2gain, w2, w22, gdcoc, wdcoc, kt;
 
   analog function real level;
     input v, vsup;
@@ -43,44 +88,73 @@ module nicbuf_model(inp, inn, outp, outn, bias_en, lob, tb3, tb2, tb1, tb0, ltb3
 
   analog begin
     vsup = V(vdd, vss);
+    kt = `P_K * $temperature;
 
-    // decoder outputs: switches are active low
+    // decoder outputs, switches active low
     on = level(V(bias_en, vss), vsup);
     low = 1 - level(V(lob, vss), vsup);
-    code = 8 * (1 - level(V(tb3, vss), vsup)) + 4 * (1 - level(V(tb2, vss), vsup))
-         + 2 * (1 - level(V(tb1, vss), vsup)) + (1 - level(V(tb0, vss), vsup));
-    code_low = 8 * (1 - level(V(ltb3, vss), vsup)) + 4 * (1 - level(V(ltb2, vss), vsup))
-             + 2 * (1 - level(V(ltb1, vss), vsup)) + (1 - level(V(ltb0, vss), vsup));
-    scale = 1 + (k - 1) * low;
-    c1 = cfix + cunit * code + (k - 1) * (cfix * low + cunit * code_low);
+    high = 1 - low;
+    c1 = cbase + cl * low
+       + (ct0 + clt0 * low) * (1 - level(V(tb0, vss), vsup)) + (ct1 + clt1 * low) * (1 - level(V(tb1, vss), vsup))
+       + (ct2 + clt2 * low) * (1 - level(V(tb2, vss), vsup)) + (ct3 + clt3 * low) * (1 - level(V(tb3, vss), vsup));
     c2 = c1;
+    gr2 = 1 / r2 + low / r2u;
+    gr3 = 1 / r3 + low / r3u;
+    gr4 = 1 / r4 + low / r4u;
+    grcm = 1 / rcm + low / rcmu;
 
-    // buffer input
-    I(inp, vss) <+ (V(inp, vss) - vx) / (0.5 * rin);
-    I(inn, vss) <+ (V(inn, vss) - vx) / (0.5 * rin);
-    icb = V(inp, inn) / rin;
+    // buffer input, one branch a side. jp, jn, lpnode and lnnode carry currents as voltages
+    V(xcm, vss) <+ vx;
+    I(inp, bp) <+ V(jp) / rs;
+    I(jp) <+ (V(inp, bp) - 0.5 * rin * V(jp) / rs - 0.5 * k3 * pow(V(jp) / rs, 3)) / rs;
+    I(bp, xcm) <+ V(bp, xcm) / (0.5 * rx) + V(lpnode) / rs;
+    I(lpnode) <+ (V(bp, xcm) - 0.5 * lin / rs * ddt(V(lpnode))) / rs;
+    I(inn, bn) <+ V(jn) / rs;
+    I(jn) <+ (V(inn, bn) - 0.5 * rin * V(jn) / rs - 0.5 * k3 * pow(V(jn) / rs, 3)) / rs;
+    I(bn, xcm) <+ V(bn, xcm) / (0.5 * rx) + V(lnnode) / rs;
+    I(lnnode) <+ (V(bn, xcm) - 0.5 * lin / rs * ddt(V(lnnode))) / rs;
+    I(inp, inn) <+ white_noise(in_cb * in_cb, "buffer") + flicker_noise(fn_cb, 1, "buffer flicker");
+    ip = V(jp) / rs;
+    in = V(jn) / rs;
+    ib = 0.5 * (ip - in);
 
-    // tow-thomas biquad
-    I(g1) <+ -on * alpha * icb;
-    I(n1, g1) <+ V(n1, g1) * scale / r2 + ddt(c1 * V(n1, g1));
-    I(g1) <+ (V(g1) + V(n2)) * scale / r3;
-    I(n1, g2) <+ V(n1, g2) * scale / r4;
-    I(n2, g2) <+ ddt(c2 * V(n2, g2));
+    // first integrator: r2 and c1 to -v1, r3 to -v2, rcm to ground
+    I(g1) <+ -on * alpha * ib;
+    I(g1) <+ gr2 * (V(g1) + V(v1)) + ddt((c1 + high * cr2) * (V(g1) + V(v1)));
+    I(g1) <+ gr3 * (V(g1) + V(v2)) + ddt(high * cr3 * (V(g1) + V(v2)));
+    I(g1) <+ grcm * V(g1);
 
-    // single-pole amplifiers
-    wp1 = `M_TWO_PI * f1 / a1dc;
-    wp2 = `M_TWO_PI * f2 / a2dc;
-    I(a1) <+ V(a1) + a1dc * V(g1) + ddt(V(a1)) / wp1;
-    I(a2) <+ V(a2) + a2dc * V(g2) + ddt(V(a2)) / wp2;
-    V(n1) <+ V(a1);
-    V(n2) <+ V(a2);
+    // second integrator: r4 from v1, c2 to -v2
+    I(g2) <+ gr4 * (V(g2) - V(v1)) + ddt(high * cr4 * (V(g2) - V(v1)));
+    I(g2) <+ ddt(c2 * (V(g2) + V(v2)));
 
-    // offset loop
-    I(h) <+ ddt(V(h)) - `M_TWO_PI * fhp * V(n2) * scale / r3;
-    I(g1) <+ V(h);
+    // each side's resistor noise counts half in the differential signal
+    I(g1) <+ white_noise(2 * kt * gr2, "r2") + white_noise(2 * kt * gr3, "r3") + white_noise(2 * kt * grcm, "rcm");
+    I(g2) <+ white_noise(2 * kt * gr4, "r4");
+
+    // amplifiers, two poles each, input noise on e1 and e2 (1 Ohm)
+    a1gain = high * a1dc + low * a1dc_low;
+    w1 = `M_TWO_PI * (high * f1 + low * f1_low) / a1gain;
+    w12 = `M_TWO_PI * (high * f1p2 + low * f1p2_low);
+    a2gain = high * a2dc + low * a2dc_low;
+    w2 = `M_TWO_PI * (high * f2 + low * f2_low) / a2gain;
+    w22 = `M_TWO_PI * (high * f2p2 + low * f2p2_low);
+    I(e1) <+ V(e1) + white_noise(en1 * en1, "ota1") + flicker_noise(fn1, 1, "ota1 flicker");
+    I(e2) <+ V(e2) + white_noise(en2 * en2, "ota2") + flicker_noise(fn2, 1, "ota2 flicker");
+    I(a1) <+ V(a1) + ddt(V(a1)) / w1 - a1gain * (V(g1) + V(e1));
+    I(v1) <+ V(v1) + ddt(V(v1)) / w12 - V(a1);
+    I(a2) <+ V(a2) + ddt(V(a2)) / w2 - a2gain * (V(g2) + V(e2));
+    I(v2) <+ V(v2) + ddt(V(v2)) / w22 - V(a2);
+
+    // offset loop: v2 through the integrator's pole, injected out of g1
+    gdcoc = high * gdc + low * gdc_low;
+    wdcoc = `M_TWO_PI * (high * fdc + low * fdc_low);
+    I(h) <+ V(h) + ddt(V(h)) / wdcoc - V(v2);
+    I(g1) <+ gdcoc * V(h);
+    I(g1) <+ white_noise(high * in_dc * in_dc + low * in_dc_low * in_dc_low, "offset loop");
 
     // outputs about mid-supply, at vss when disabled
-    I(outp, vss) <+ (V(outp, vss) - on * (0.5 * vsup + V(n2))) / rout;
-    I(outn, vss) <+ (V(outn, vss) - on * (0.5 * vsup - V(n2))) / rout;
+    I(outp, vss) <+ (V(outp, vss) - on * (0.5 * vsup + V(v2))) / rout;
+    I(outn, vss) <+ (V(outn, vss) - on * (0.5 * vsup - V(v2))) / rout;
   end
 endmodule

@@ -1,0 +1,65 @@
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from nicbuf import measure, model  # noqa: E402
+from nicbuf.spice import run  # noqa: E402
+
+OSDI = ROOT / "build" / "model" / "nicbuf.osdi"
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = f".include {os.environ['SIGNOFF_NETLIST']}"
+    if not OSDI.exists():
+        sys.exit(f"error: {OSDI} is missing; make model builds it from model/nicbuf.va")
+
+    # block benches
+    run(folder, "buffer", model.buffer_deck(header, netlist))
+    run(folder, "sweep", model.sweep_deck(header, netlist))
+    run(folder, "rnet", model.network_deck(header, netlist))
+    run(folder, "bank", model.bank_deck(header, netlist))
+    run(folder, "ota1", model.amplifier_deck(header, netlist, "ota1"))
+    run(folder, "ota2", model.amplifier_deck(header, netlist, "ota2"))
+    run(folder, "dcoc", model.offset_loop_deck(header, netlist))
+    parameters = model.parameters(folder)
+    card = folder / "model.inc"
+    card.write_text(model.card(parameters))
+    for key, value in parameters.items():
+        print(f"note: {key} = {value:.6g}")
+
+    # transistors and model
+    run(folder, "channel", model.channel_deck(header, netlist))
+    run(folder, "model", model.model_deck(header, netlist, OSDI, card))
+    transistors = model.figures(folder, "channel")
+    behaviour = model.figures(folder, "model")
+
+    error, where = model.worst_difference(behaviour.zt_db, transistors.zt_db)
+    print(f"zt_err_db = {error:.4f}")
+    print(f"note: the model differs most in the {where} range")
+    for name, _ in model.RANGES:
+        print(f"zt_{name}_db = {behaviour.zt_db[name]:.4f}")
+        print(f"transistor_zt_{name}_db = {transistors.zt_db[name]:.4f}")
+    for name, _ in model.RANGES:
+        print(f"f3db_{name}_mhz = {behaviour.f3db_mhz[name]:.4f}")
+        print(f"transistor_f3db_{name}_mhz = {transistors.f3db_mhz[name]:.4f}")
+    for name, _ in model.RANGES:
+        print(f"fhp_{name}_khz = {behaviour.fhp_khz[name]:.4f}")
+        print(f"transistor_fhp_{name}_khz = {transistors.fhp_khz[name]:.4f}")
+    print(f"fhp_khz = {measure.worst(behaviour.fhp_khz.values(), 'max'):.4f}")
+    print(f"in_pa = {behaviour.in_pa:.4f}")
+    print(f"transistor_in_pa = {transistors.in_pa:.4f}")
+    frequency, data = model._read(folder, "model_high.dat")
+    at_3mhz = measure.value_at(frequency, 20 * model.np.log10(abs(data["zt"])), 3e6)
+    print(f"im3_high_db = {model.im3(folder, at_3mhz):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, model.ModelError) as error:
+        sys.exit(f"error: {error}")

@@ -141,3 +141,13 @@ These were met while drawing nicbuf_ota1, nicbuf_cb and nicbuf_bias with layout/
 **Input impedance lost to the wiring of the buffer loop.** The first drawn nicbuf_cb gave 48.2, 42.7 and 54.9 Ohm at tt, slow and fast (bench cb), against 31.8 Ohm at tt for the schematic without wire loads. gatep carried 84 fF and drivep 109 fF, where the old estimate had 20 fF on gatep alone, because both ran out to trunks at the side of the cell, gatep went on to its compensation capacitor in the capacitor field, and every drain stripe of mfb had its own stub beside two vdd stubs. With those capacitances taken out of the extracted netlist the bench gave 33.3 Ohm at tt, so the loop's wiring was the cause. The common-gate pair, the feedback sinks and the feedback stages now share one channel, in which drive and gate stay local to the channel. ccomp sits over that channel with its top plate dropped straight onto the gate track, and the drains of mfb join on one Metal2 band. gatep now carries 12.9 fF and drivep 35.5 fF, and the bench gives 37.4, 33.6 and 42.1 Ohm. The bias diode had to leave the feedback row, because its nbias stubs crossed the drivep stubs.
 
 **Long tracks at the minimum spacing.** With the channels' Metal4 tracks 0.3 um apart, outp carried 207 fF, half of it to vdd, and inp 357 fF. Each of their tracks ran beside its neighbours over the whole row and on to its trunk. At the crossing ss_low_hot the channel's zin was 49.6 Ohm (bench zin, extracted core) against 42.0 Ohm on the schematic. Tracks now sit on a 1 um pitch and trunks on a 1.5 um pitch, which brings outp to 150 fF and inp to 246 fF, and zin there to 49.0 Ohm. The bench cb gives 36.9, 33.2 and 41.5 Ohm at tt, slow and fast.
+
+## Model
+
+The model bench (`signoff sim signoff/nicbuf.toml model`) takes every parameter of model/nicbuf.va from block decks at the run's corner and compares the model with the transistor channel at code 8. Figures below come from that bench on the schematic, with the drawn cells extracted.
+
+**Corner of the model below the transistors.** At tt the model's -3 dB corner at code 8 was 12.22 MHz in the high range and 12.43 MHz in the low range, against 12.51 and 12.60 MHz on transistors. At slow it was 1.7 % low and at fast 3.1 % low in the high range. The transimpedance at 1 MHz agrees within 0.04 dB at all three corners, and the high-pass corner and the noise at 1 MHz agree within 2.4 % and 0.4 %. The bank, the range network's resistors with what their off switches put across them, and each amplifier's loaded gain matched at DC and 13 MHz are all in the model. What it leaves out is the capacitance at the two virtual grounds, that is the amplifiers' input pairs, the buffer's output and the wiring. That is the likely cause, but no run has shown it, and the corner stays as it is.
+
+**IM3 term in the wrong place.** The cubic was first meant for the buffer's current transfer. A DC sweep of the buffer with the first integrator as its load gave a cubic of that transfer 126 dB below a 50 uA tone, while a two-tone run of the same block (61.5 and 120 MHz, 1.33 us, tt) put 0.47 nA of the 3 MHz product into the source and 0.54 nA into the biquad. The product is a voltage at the buffer's input that drives current around through the source's 1 kOhm, so the cubic now sits in the model's input impedance. Its coefficient comes from the same DC sweep, from the input voltage against the input current over twice the tone's amplitude. The two-tone block run took 153 s and had not settled in its first window, so it is not part of the bench. The static cubic gives 104 dB for the buffer alone (tt) against about 100 dB from that unsettled run. The model gives 103 dB at tt against 89.2 dB for the transistor channel (bench im3), so the rest of the channel's distortion is not in the model yet.
+
+**Block bench of OTA2 lost its operating point.** With the offset loop's degeneration resistor at a tenth of its length (the planted fault dropped_digit_rdeg, tt), the OTA2 block deck fell back to ngspice's transient operating point and the bench stopped. The deck loaded OTA2 with the whole offset-loop cell, whose integrator runs open there. OTA2 is now loaded with that cell's sense divider alone, four rppd units a side as drawn, and the bench completes with and without the fault.
