@@ -146,7 +146,7 @@ These were met while drawing nicbuf_ota1, nicbuf_cb and nicbuf_bias with layout/
 
 The model bench (`signoff sim signoff/nicbuf.toml model`) takes every parameter of model/nicbuf.va from block decks at the run's corner and compares the model with the transistor channel at code 8. Figures below come from that bench on the schematic, with the drawn cells extracted.
 
-**Corner of the model below the transistors.** At tt the model's -3 dB corner at code 8 was 12.22 MHz in the high range and 12.43 MHz in the low range, against 12.51 and 12.60 MHz on transistors. At slow it was 1.7 % low and at fast 3.1 % low in the high range. The transimpedance at 1 MHz agrees within 0.04 dB at all three corners, and the high-pass corner and the noise at 1 MHz agree within 2.4 % and 0.4 %. The bank, the range network's resistors with what their off switches put across them, and each amplifier's loaded gain matched at DC and 13 MHz are all in the model. What it leaves out is the capacitance at the two virtual grounds, that is the amplifiers' input pairs, the buffer's output and the wiring. That is the likely cause, but no run has shown it, and the corner stays as it is.
+**Corner of the model below the transistors.** At tt the model's -3 dB corner at code 8 was 12.23 MHz in the high range and 12.43 MHz in the low range, against 12.51 and 12.60 MHz on transistors. At slow it was 1.7 % low and at fast 3.0 % low in the high range. The transimpedance at 1 MHz agrees within 0.04 dB at all three corners, and the high-pass corner and the noise at 1 MHz agree within 2.4 % and 0.4 %. The bank, the range network's resistors with what their off switches put across them, and each amplifier's loaded gain matched at DC and 13 MHz are all in the model. What it leaves out is the capacitance at the two virtual grounds, that is the amplifiers' input pairs, the buffer's output and the wiring. That is the likely cause, but no run has shown it, and the corner stays as it is.
 
 **IM3 term in the wrong place.** The cubic was first meant for the buffer's current transfer. A DC sweep of the buffer with the first integrator as its load gave a cubic of that transfer 126 dB below a 50 uA tone, while a two-tone run of the same block (61.5 and 120 MHz, 1.33 us, tt) put 0.47 nA of the 3 MHz product into the source and 0.54 nA into the biquad. The product is a voltage at the buffer's input that drives current around through the source's 1 kOhm, so the cubic now sits in the model's input impedance. Its coefficient comes from the same DC sweep, from the input voltage against the input current over twice the tone's amplitude. The two-tone block run took 153 s and had not settled in its first window, so it is not part of the bench. The static cubic gives 104 dB for the buffer alone (tt) against about 100 dB from that unsettled run. The model gives 103 dB at tt against 89.2 dB for the transistor channel (bench im3), so the rest of the channel's distortion is not in the model yet.
 
