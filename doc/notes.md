@@ -165,3 +165,13 @@ These were met while writing the testbenches of rtl/nicbuf_ctrl.sv and the logic
 **Co-simulation without logic.** In a scratch run whose sim_args named a compiled RTL file that did not exist, d_cosim printed "Unable to open input file" and ngspice ran the transient to its end without an error, with every gate held at 0. The bench now stops with an error on any such line from Icarus, so that a co-simulation without the RTL never prints figures. Note that d_cosim's outputs are also 0 at the operating point, before Icarus has evaluated the RTL, so the sequence starts with en low, where the model ignores the other gates.
 
 **Count of co-simulation checks.** The first pytest of the bench's checks expected 12 of them, while the bench makes 11 (two steps with en low, four in each range and the low range's trim span). The test was wrong and now expects 11.
+
+## Model
+
+The model bench (`signoff sim signoff/nicbuf.toml model`) takes every parameter of model/nicbuf.va from block decks at the run's corner and compares the model with the transistor channel at code 8. Figures below come from that bench on the schematic, with the drawn cells extracted.
+
+**Corner of the model below the transistors.** At tt the model's -3 dB corner at code 8 was 12.23 MHz in the high range and 12.43 MHz in the low range, against 12.51 and 12.60 MHz on transistors. At slow it was 1.7 % low and at fast 3.0 % low in the high range. The transimpedance at 1 MHz agrees within 0.04 dB at all three corners, and the high-pass corner and the noise at 1 MHz agree within 2.4 % and 0.4 %. The bank, the range network's resistors with what their off switches put across them, and each amplifier's loaded gain matched at DC and 13 MHz are all in the model. What it leaves out is the capacitance at the two virtual grounds, that is the amplifiers' input pairs, the buffer's output and the wiring. That is the likely cause, but no run has shown it, and the corner stays as it is.
+
+**IM3 term in the wrong place.** The cubic was first meant for the buffer's current transfer. A DC sweep of the buffer with the first integrator as its load gave a cubic of that transfer 126 dB below a 50 uA tone, while a two-tone run of the same block (61.5 and 120 MHz, 1.33 us, tt) put 0.47 nA of the 3 MHz product into the source and 0.54 nA into the biquad. The product is a voltage at the buffer's input that drives current around through the source's 1 kOhm, so the cubic now sits in the model's input impedance. Its coefficient comes from the same DC sweep, from the input voltage against the input current over twice the tone's amplitude. The two-tone block run took 153 s and had not settled in its first window, so it is not part of the bench. The static cubic gives 104 dB for the buffer alone (tt) against about 100 dB from that unsettled run. The model gives 103 dB at tt against 89.2 dB for the transistor channel (bench im3), so the rest of the channel's distortion is not in the model yet.
+
+**Block bench of OTA2 lost its operating point.** With the offset loop's degeneration resistor at a tenth of its length (the planted fault dropped_digit_rdeg, tt), the OTA2 block deck fell back to ngspice's transient operating point and the bench stopped. The deck loaded OTA2 with the whole offset-loop cell, whose integrator runs open there. OTA2 is now loaded with that cell's sense divider alone, four rppd units a side as drawn, and the bench completes with and without the fault.
