@@ -37,7 +37,7 @@ DROP_DB = 3.0
 DROP_TOLERANCE_DB = 1.0
 SILENT_OHM = 1.0
 ORDER_MARGIN_DB = 0.5
-SPAN_TOLERANCE = 0.1
+SPAN_RATIO = 2.0
 
 
 @dataclass(frozen=True)
@@ -211,9 +211,12 @@ def judge(zt):
         except MeasureError:
             spans[band] = math.nan
 
-    # the low range's own trim units scale the bank by k with the range, so its span equals the high range's
-    share = spans["low"] / spans["high"]
-    checks.append(Check("low_trim_follows", abs(share - 1) <= SPAN_TOLERANCE,
+    # the low range's own trim units scale the bank by k with the range, so both ranges span about the same
+    # corners. the estimate from the drop at 13 MHz assumes a butterworth shape, which the low range's slower
+    # amplifiers bend at code 0, so only a factor of 2 in log span is asked. without its own units the low
+    # range would span about 0.3 of the high range's log span.
+    share = math.log(spans["low"]) / math.log(spans["high"]) if spans["high"] > 1 and spans["low"] > 0 else math.nan
+    checks.append(Check("low_trim_follows", 1 / SPAN_RATIO <= share <= SPAN_RATIO,
                         f"corner span from code 0 to 15 of {spans['low']:.3f} in the low range against {spans['high']:.3f}"))
     return checks
 

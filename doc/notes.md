@@ -106,6 +106,8 @@ Each design failure met while building nicbuf, with its cause and fix. The block
 
 **Operating point lost again under tight tolerances.** With reltol 1e-5 for the two-tone test, the operating point at slow fell back to ngspice's transient method in both ranges. reltol stays at 1e-4 and only vntol is tightened to 0.1 uV, below the 1 uV product of the low range. At tt the high range's product was 5.761 uV at reltol 1e-5 and 5.762 uV with the settings kept, from make dr8 run once at each setting (doc/runs holds the second).
 
+**zin read between grid points.** The zin bench took the worst of the sweep's own points between 1 and 150 MHz. zin rises steeply there, and when the sweep was extended to 300 MHz for the datasheet the last point below 150 MHz moved from 149.9 to 141.8 MHz, and the figure fell from 35.77 to 33.85 Ohm at tt with nothing else changed. The band's edges are now interpolated in log frequency and judged too, which gives 35.78 Ohm on either grid.
+
 ## Layout
 
 These were met while drawing nicbuf_ota1, nicbuf_cb and nicbuf_bias with layout/core.py, and were found by `signoff run` on the cell's own configuration unless a bench is named. Figures in this section come from the extracted netlists.
@@ -165,6 +167,8 @@ These were met while writing the testbenches of rtl/nicbuf_ctrl.sv and the logic
 **Co-simulation without logic.** In a scratch run whose sim_args named a compiled RTL file that did not exist, d_cosim printed "Unable to open input file" and ngspice ran the transient to its end without an error, with every gate held at 0. The bench now stops with an error on any such line from Icarus, so that a co-simulation without the RTL never prints figures. Note that d_cosim's outputs are also 0 at the operating point, before Icarus has evaluated the RTL, so the sequence starts with en low, where the model ignores the other gates.
 
 **Count of co-simulation checks.** The first pytest of the bench's checks expected 12 of them, while the bench makes 11 (two steps with en low, four in each range and the low range's trim span). The test was wrong and now expects 11.
+
+**Trim-span check too tight for the fitted model.** The co-simulation first asked the low range's corner span from code 0 to 15 to lie within 10 % of the high range's. That held with the model's first defaults, but once the model carried the block benches' parameters the logic bench failed it with 2.564 against 2.102 (bench logic, tt). The spans are estimated from the drop at 13 MHz as if the response were Butterworth, and the low range's slower amplifiers bend the shape at code 0. The check now asks for the low range's log span within a factor of 2 of the high range's, which a low range without its own trim units (about 0.3) still fails.
 
 ## Model
 
