@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 SPICEINIT := build/spiceinit
 
-.PHONY: all main test pytest signoff sizing layout model gmid dr8 crossings mismatch datasheet flow ctrl clean
+.PHONY: all main test pytest signoff sizing layout model gmid dr8 crossings mismatch datasheet sweeps flow ctrl clean
 
 all: main
 
@@ -77,6 +77,11 @@ crossings: layout
 mismatch: layout
 	mkdir -p doc/runs
 	signoff sim signoff/nicbuf.toml offset --corner tt --samples 200 | tee doc/runs/mismatch_tt.txt
+
+# im3 against amplitude and the trimmed passband on the model at each corner, with the channel's
+# own im3 at two amplitudes beside it (recorded in doc/runs, outside CI)
+sweeps: layout model
+	$(PYTHON) model/sweeps.py
 
 # zt and zin at the three corners for the datasheet's curves, then the pictures (outside CI)
 datasheet: layout

@@ -138,32 +138,12 @@ def deck(header, netlist, steps, rtl_name="ctrl", model_file="nicbuf.osdi", data
     ])
 
 
-def fit_tones(time, value, frequencies, start, stop):
-    """Peak amplitude of each tone over [start, stop), by a least-squares fit with an offset and a slope.
-
-    The window must hold whole periods of every tone, so that the tones are orthogonal in it."""
-    length = stop - start
-    for frequency in frequencies:
-        periods = frequency * length
-        if frequency <= 0 or periods < 1 or abs(periods - round(periods)) > 1e-6 * periods:
-            raise MeasureError(f"{frequency:g} Hz does not fit whole periods into {length:g} s")
-    points = max(256, int(round(64 * max(frequencies) * length)))
-    samples = measure.uniform(time, value, start, stop, points)
-    moment = start + length * np.arange(points) / points
-    columns = [np.ones(points), (moment - start) / length - 0.5]
-    for frequency in frequencies:
-        phase = 2 * np.pi * frequency * moment
-        columns += [np.sin(phase), np.cos(phase)]
-    solution, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
-    return [float(math.hypot(solution[2 + 2 * index], solution[3 + 2 * index])) for index in range(len(frequencies))]
-
-
 def transimpedances(time, vout, steps):
     """{step name: [transimpedance in Ohm at each tone]} from the window at the end of each step."""
     found = {}
     for index, step in enumerate(steps):
         start = index * step_length() + SETTLE
-        found[step.name] = [amplitude / CURRENT for amplitude in fit_tones(time, vout, TONES, start, start + WINDOW)]
+        found[step.name] = [amplitude / CURRENT for amplitude in measure.fit_tones(time, vout, TONES, start, start + WINDOW)]
     return found
 
 

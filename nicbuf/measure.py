@@ -129,6 +129,26 @@ def spectrum(time, value, start, resolution, points):
     return np.arange(amplitudes.size) * resolution, amplitudes
 
 
+def fit_tones(time, value, frequencies, start, stop):
+    """Peak amplitude of each tone over [start, stop), by a least-squares fit with an offset and a slope.
+
+    The window must hold whole periods of every tone, so that the tones are orthogonal in it."""
+    length = stop - start
+    for frequency in frequencies:
+        periods = frequency * length
+        if frequency <= 0 or periods < 1 or abs(periods - round(periods)) > 1e-6 * periods:
+            raise MeasureError(f"{frequency:g} Hz does not fit whole periods into {length:g} s")
+    points = max(256, int(round(64 * max(frequencies) * length)))
+    samples = uniform(time, value, start, stop, points)
+    moment = start + length * np.arange(points) / points
+    columns = [np.ones(points), (moment - start) / length - 0.5]
+    for frequency in frequencies:
+        phase = 2 * np.pi * frequency * moment
+        columns += [np.sin(phase), np.cos(phase)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
+    return [float(math.hypot(solution[2 + 2 * index], solution[3 + 2 * index])) for index in range(len(frequencies))]
+
+
 def amplitude_at(frequencies, amplitudes, frequency):
     index = int(round(frequency / frequencies[1]))
     if index >= len(amplitudes) or abs(frequencies[index] - frequency) > 1e-6 * frequency:

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from nicbuf import measure
 from nicbuf.measure import MeasureError
 
 spec = importlib.util.spec_from_file_location("logic_bench", Path(__file__).resolve().parent.parent / "benches" / "logic.py")
@@ -27,37 +28,37 @@ def sampled(amplitudes, stop=3e-6, step=0.5e-9, offset=0.6, slope=0.0):
 
 def test_fit_of_known_tones():
     time, value = sampled({1e6: 20e-3, 13e6: 14e-3}, slope=2e3)
-    assert logic.fit_tones(time, value, (1e6, 13e6), 1e-6, 3e-6) == pytest.approx([20e-3, 14e-3], rel=1e-3)
+    assert measure.fit_tones(time, value, (1e6, 13e6), 1e-6, 3e-6) == pytest.approx([20e-3, 14e-3], rel=1e-3)
 
 
 def test_fit_catches_a_factor_of_two_and_swapped_tones():
     time, value = sampled({1e6: 20e-3, 13e6: 10e-3})
-    assert logic.fit_tones(time, value, (1e6, 13e6), 1e-6, 3e-6) == pytest.approx([20e-3, 10e-3], rel=1e-3)
+    assert measure.fit_tones(time, value, (1e6, 13e6), 1e-6, 3e-6) == pytest.approx([20e-3, 10e-3], rel=1e-3)
     time, value = sampled({1e6: 10e-3, 13e6: 20e-3})
-    assert logic.fit_tones(time, value, (1e6, 13e6), 1e-6, 3e-6) == pytest.approx([10e-3, 20e-3], rel=1e-3)
+    assert measure.fit_tones(time, value, (1e6, 13e6), 1e-6, 3e-6) == pytest.approx([10e-3, 20e-3], rel=1e-3)
 
 
 def test_fit_of_an_inverted_output_gives_the_same_amplitudes():
     time, value = sampled({1e6: 20e-3, 13e6: 14e-3}, offset=0.0)
-    assert logic.fit_tones(time, -value, (1e6, 13e6), 1e-6, 3e-6) == pytest.approx([20e-3, 14e-3], rel=1e-3)
+    assert measure.fit_tones(time, -value, (1e6, 13e6), 1e-6, 3e-6) == pytest.approx([20e-3, 14e-3], rel=1e-3)
 
 
 def test_fit_of_a_silent_output():
     time, value = sampled({})
-    assert max(logic.fit_tones(time, value, (1e6, 13e6), 1e-6, 3e-6)) < 1e-12
+    assert max(measure.fit_tones(time, value, (1e6, 13e6), 1e-6, 3e-6)) < 1e-12
 
 
 def test_fit_refuses_a_bad_window_or_waveform():
     time, value = sampled({1e6: 20e-3})
     with pytest.raises(MeasureError):
-        logic.fit_tones(time, value, (1e6, 13e6), 1e-6, 2.5e-6)
+        measure.fit_tones(time, value, (1e6, 13e6), 1e-6, 2.5e-6)
     with pytest.raises(MeasureError):
-        logic.fit_tones(time, value, (1e6, 13e6), 2e-6, 4e-6)
+        measure.fit_tones(time, value, (1e6, 13e6), 2e-6, 4e-6)
     with pytest.raises(MeasureError):
-        logic.fit_tones(time[::-1], value, (1e6, 13e6), 1e-6, 3e-6)
+        measure.fit_tones(time[::-1], value, (1e6, 13e6), 1e-6, 3e-6)
     value[100] = np.nan
     with pytest.raises(MeasureError):
-        logic.fit_tones(time, value, (1e6, 13e6), 1e-6, 3e-6)
+        measure.fit_tones(time, value, (1e6, 13e6), 1e-6, 3e-6)
 
 
 def test_corner_from_drop():
