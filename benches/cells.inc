@@ -1,5 +1,7 @@
 * the leaf cells of nicbuf
 .include ../circuits/ctrl.sp
+.include ../circuits/bankdrive.sp
+.include ../circuits/rangedrive.sp
 .include ../circuits/bias.sp
 .include ../circuits/cb.sp
 .include ../circuits/ota1.sp

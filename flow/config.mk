@@ -22,7 +22,3 @@ export FASTROUTE_TCL = $(NICBUF_ROOT)/flow/fastroute.tcl
 
 # the kit's decaps are left out of the fill
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-
-# lob's 28 pF lies past every cell's table, where timing-driven placement's rebuffering
-# stops with RSZ-2008, so placement is not timing driven
-export GPL_TIMING_DRIVEN = 0

@@ -13,18 +13,21 @@ set_input_transition 0.5 [all_inputs]
 set_output_delay -max 10 -clock control_bus [all_outputs]
 set_output_delay -min 0 -clock control_bus [all_outputs]
 
-# switch gates in the channel, at 12 fF per um2 of gate area plus 20 fF of routing (lob
-# carries 100 fF of routing). 12 fF/um2 lies above the 8.1 fF/um2 that a switch pmos
-# takes over a full swing at tt with its channel at 0.8 V.
+# loads at 12 fF per um2 of gate area plus 20 fF of routing, 100 fF on lob. the trim and range outputs
+# see only gate drivers, 4.7 fF each (a 1 um nmos and a 2 um pmos), one for each pair of banks and one
+# more on lob for the range network, and lob also takes the small lo and lob gates of ota2 and dcoc
+# (4.7 fF).
+# 12 fF/um2 lies above the 8.1 fF/um2 that a switch pmos takes over a full swing at tt with its
+# channel at 0.8 V.
 set_load 0.020 [get_ports bias_en]
 set_load 0.039 [get_ports bias_enb]
 set_load 0.039 [get_ports lo]
-set_load 28.33 [get_ports lob]
-set_load 2.494 [get_ports {tb[3]}]
-set_load 1.309 [get_ports {tb[2]}]
-set_load 0.716 [get_ports {tb[1]}]
-set_load 0.404 [get_ports {tb[0]}]
-set_load 8.360 [get_ports {ltb[3]}]
-set_load 4.242 [get_ports {ltb[2]}]
-set_load 2.182 [get_ports {ltb[1]}]
-set_load 1.153 [get_ports {ltb[0]}]
+set_load 0.119 [get_ports lob]
+set_load 0.029 [get_ports {tb[3]}]
+set_load 0.029 [get_ports {tb[2]}]
+set_load 0.029 [get_ports {tb[1]}]
+set_load 0.029 [get_ports {tb[0]}]
+set_load 0.029 [get_ports {ltb[3]}]
+set_load 0.029 [get_ports {ltb[2]}]
+set_load 0.029 [get_ports {ltb[1]}]
+set_load 0.029 [get_ports {ltb[0]}]

@@ -567,6 +567,59 @@ def size_ota2():
     ]
 
 
+# gate drivers, two inverters for each switch gate. the decoder's kit cells see only the small first
+# stage, and the last stage is sized for its gates and wiring at the load estimate of the sdc
+GATE_CAP = 12e-15 / 1e-12
+DRIVE_EDGE = 2e-9
+DRIVE_SWING = 0.8 * 1.08
+# mean current per metre of a 0.13 um last stage over 10 to 90 % of the swing into a switch array at ss,
+# -20 C, 1.08 V. the nmos figure sits below the 360 uA/um seen with a sharp input, because the first
+# stage's own edge delays the fall
+PMOS_DRIVE = 145e-6 / 1e-6
+NMOS_DRIVE = 280e-6 / 1e-6
+FIRST_STAGE = (1e-6, 2e-6)
+HOLD_AREA = 0.3e-6 * 5e-6
+BANK_WIRES = {"tb0": 20e-15, "tb1": 20e-15, "tb2": 20e-15, "tb3": 30e-15, "lob": 60e-15,
+              "ltb0": 20e-15, "ltb1": 20e-15, "ltb2": 30e-15, "ltb3": 40e-15}
+RANGE_WIRE = 100e-15
+
+
+def gate_driver(gate, width, holds, wire, what):
+    """First and last stage of one buffer, the last one giving DRIVE_EDGE into its load."""
+    load = GATE_CAP * (width * 0.13e-6 + holds * HOLD_AREA) + wire
+    nmos, pmos = "sg13_lv_nmos", "sg13_lv_pmos"
+    parts = [fixed(f"nin_{gate}", nmos, FIRST_STAGE[0], 0.13e-6, 1, "small input, a few fF on the decoder"),
+             fixed(f"pin_{gate}", pmos, FIRST_STAGE[1], 0.13e-6, 1, "twice the nmos")]
+    for name, kind, drive, smallest in ((f"nout_{gate}", nmos, NMOS_DRIVE, FIRST_STAGE[0]), (f"pout_{gate}", pmos, PMOS_DRIVE, FIRST_STAGE[1])):
+        count, total = fingers_for(max(smallest, load * DRIVE_SWING / (DRIVE_EDGE * drive)))
+        if total <= smallest:
+            reason = f"first stage's size, already faster than {DRIVE_EDGE * 1e9:g} ns into {what} ({load * 1e12:.3g} pF with wiring)"
+        else:
+            edge = "fall" if kind == nmos else "rise"
+            reason = f"{edge} of {DRIVE_EDGE * 1e9:g} ns into {what}, {load * 1e12:.3g} pF with wiring, at ss, -20 C, 1.08 V"
+        parts.append(fixed(name, kind, total, 0.13e-6, count, reason))
+    return parts
+
+
+@block
+def size_bankdrive():
+    design = cbank_design()
+    gates = {f"tb{bit}": design["trim_switches"][bit] for bit in range(4)}
+    gates["lob"] = design["range_switch"]
+    gates.update({f"ltb{bit}": design["low_switches"][bit] for bit in range(4)})
+    parts = []
+    for gate, switch_device in gates.items():
+        parts += gate_driver(gate, 2 * switch_device.width, 2, BANK_WIRES[gate], f"{switch_device.name} and its hold in both banks")
+    return parts
+
+
+@block
+def size_rangedrive():
+    switches = [part for part in size_rnet() if part.name.startswith("s")]
+    width = 2 * sum(part.width for part in switches)
+    return gate_driver("lob", width, 0, RANGE_WIRE, "the eight range switches")
+
+
 def main():
     for name, function in BLOCKS.items():
         print(f"nicbuf_{name}")

@@ -146,9 +146,29 @@ These were met while drawing nicbuf_ota1, nicbuf_cb and nicbuf_bias with layout/
 
 nicbuf_ctrl runs through the kit's stock OpenROAD flow in the bench flow (flow/run.py), and circuits/ctrl.sp is written from the routed netlist by flow/ctrl_spice.py. The bench counts routing DRC with the detailed router's own checker. In a scratch copy of the routed database with wire25 moved onto wire27, that checker reported four violations (a short, a spacing and two minimum areas), and tests/cases/drc_violations.rpt is that report.
 
-**Placement stopped on lob's load.** The first `make finish` stopped in global placement (3_3_place_gp) with RSZ-2008, "wire step options empty", while rebuffering wire25, a buffer that repair_design had just put on lob. lob carries 28.3 pF, six times the largest max_capacitance in the kit's Liberty (4.8 pF for sg13g2_buf_16), so the rebuffering works past every table. Placement is no longer timing driven (GPL_TIMING_DRIVEN = 0), and the flow then ran to the end.
+**Switch gates past the kit's electrical limits.** The decoder's outputs first drove the PMOS switch gates directly, lob with 28.3 pF, ltb3 with 8.4 pF and tb3 with 2.5 pF, while the largest max_capacitance in the kit's Liberty is 4.8 pF (sg13g2_buf_16). The resizer cannot split the load of a port, so the routed design kept three max_capacitance violations (lob on sg13g2_buf_16, ltb3 and tb3 on sg13g2_buf_8 against 2.4 pF) and two max_transition violations (lob at 11.7 ns and ltb3 at 6.7 ns at the slow library corner, against 2.5 ns), and the delays of these outputs were extrapolated from the tables. The switch arrays now take their gates from gate drivers in the analog domain (next note), and the decoder's outputs carry only driver inputs and routing, at most 0.119 pF on lob. The bench flow then reported no max_capacitance and no max_transition violation, and the rows flow_max_cap and flow_max_slew hold both counts at 0.
 
-**Switch gates past the kit's electrical limits.** No kit cell drives lob, ltb3 (8.4 pF) or tb3 (2.5 pF) within Liberty's limits, and the resizer cannot split the load of a port. The routed design keeps three max_capacitance violations (lob on sg13g2_buf_16, ltb3 and tb3 on sg13g2_buf_8 against 2.4 pF) and two max_transition violations (lob at 11.7 ns and ltb3 at 6.7 ns at the slow library corner, against 2.5 ns). The delays of these outputs are extrapolated from the tables, so their slack is an estimate. The bench prints both counts (flow.max_cap_violations and flow.max_slew_violations), no row judges them, and this stays open. The edges themselves are simulated at transistor level in every channel bench, which still meets its rows with the routed netlist.
+| Figure (bench flow) | Switch gates on the decoder | Gate drivers |
+|---|---|---|
+| violations | 0 | 0 |
+| setup slack | 8.390 ns | 17.219 ns |
+| hold slack | 0.263 ns | 0.227 ns |
+| max_capacitance violations | 3 | 0 |
+| max_transition violations | 2 | 0 |
+| cells | 42 | 30 |
+| cell area | 671.33 um2 | 241.32 um2 |
+
+**Gate drivers.** nicbuf_bankdrive buffers each of the nine gates of a pair of banks (c1p and c1n, c2p and c2n) with two inverters, and nicbuf_rangedrive does the same for the range network's lob. The buffers keep the decoder's active-low sense, so with en low every driver output sits at vdd, every switch is off and every idle plate is held at vss. In a scratch transient of the channel with en low at tt (range high with code 15, range low with code 0), every driver output was at 1.2 V and every idle plate within 5 mV of vss. Every first stage is a 1 um NMOS and a 2 um PMOS, 4.7 fF at the constraints' 12 fF/um2. sizing.py sizes each last stage for a 2 ns edge into its gates, holds and estimated wiring at ss, -20 C, 1.08 V. The last stages of tb0, tb1 and ltb0 keep the first stage's size, and the largest are 12.99 um and 25.08 um on the banks' lob (8.4 pF) and 17.96 um and 34.65 um on the range network's (11.6 pF). In a scratch deck of one bank driver into two banks and the range driver into the range network at ss, 1.08 V, -20 C with wcs passives (switch channels held at 0.72 V), every 10 to 90 % edge was 2.1 ns or less. The small lo and lob gates of ota2 and dcoc stay on the decoder.
+
+Against the tree before the drivers, zt, trim, power, main, noise and zin at tt and zt and trim at slow and fast gave the same figures to the last digit, and the switch resistances of oppoint moved by at most 0.1 mOhm at tt, slow and fast. The phase margins of stab moved by one degree or less. At tt pm_cb fell from 51.97 to 51.68 degrees and pm_cm2 in the low range from 67.14 to 66.13 degrees, and at the crossing ss_high_cold pm_cb fell from 50.27 to 50.00 degrees. Because the mismatch draws follow the order of the devices, the added devices change every draw of oppoint and offset. With the same seeds the 3 sigma offset at tt went from 3.77 to 2.86 mV and injection_high from 24.4 to 16.7 %, and every row stayed met.
+
+**Driver falls slower than sized.** The NMOS of the last stages were first sized with 360 uA/um, the mean current of a 10 um NMOS into the 2665 um low-range switch with a sharp input. In the scratch deck above, then with one driver per bank, the falls were 2.4 ns on lob and 2.7 ns on ltb2, because the first stage's own edge slows the last stage's start. sizing.py now takes 280 uA/um, and the falls are 1.9 ns or less.
+
+**High-range corner moved by a driver per bank.** With one driver for each bank, the trim bench at tt moved the high range's corner up by 0.34 % at mid-code (12.588 to 12.631 MHz) and at the chosen code (13.057 to 13.101 MHz), while the low range stayed within 2 kHz. An off switch's gate sits over its accumulated well, which is tied to vg, so most of its gate area couples the gate net to vg. On the decoder's shared nets the currents of the p and n banks cancelled, while a driver per bank leaves its output resistance in series with that capacitance. The high range is the one that moved because there the whole low-range unit and its trim switches are off. Each bank driver now serves both banks of one capacitor, and the trim bench at tt gives the figures of the decoder's shared nets to the last digit. The range network's driver already served both sides.
+
+**Start-up at fast stopped at its first time point.** With the routed netlist of the first flow run, and again with one gate driver a bank, the bench startup at fast stopped in the high range at its first time point ("Timestep too small", trouble with node bias) and printed no figure. The hand-written netlist before it ran through in a scratch copy of the same deck. In scratch runs of the first 2 us at fast, print steps of 1, 2 and 5 ns ran with the routed netlists of both flow runs and 20 ns stopped, since ngspice takes its first time step from the print step. The bench now prints every 1 ns. On the tree before the drivers this changed the settling time at tt from 4.796 to 4.821 us and at slow from 5.920 to 5.919 us, and fast now gives 4.346 us.
+
+**Placement stopped on lob's load.** With lob's 28.3 pF on the decoder, the first `make finish` stopped in global placement (3_3_place_gp) with RSZ-2008, "wire step options empty", while rebuffering wire25, a buffer that repair_design had just put on lob. The rebuffering worked past every table of the kit's Liberty. Placement was made not timing driven (GPL_TIMING_DRIVEN = 0) to get through. With the gate drivers lob carries 0.119 pF, timing-driven placement runs to the end, and the setting is removed.
 
 **No DRC count in the first bench run.** The first `signoff sim signoff/nicbuf.toml flow --corner tt` exited with "no count for drc in the report" and printed no figure, because flow/run.py looked for that count among the OpenROAD log's results while it is read from the checker's report file. The log is now parsed for the other counts only.
 
