@@ -10,7 +10,7 @@ nicbuf is one differential receive-baseband channel for a SAW-less LTE receiver 
             |      +------------- r3, crossed -------------------+
             |      +-- rcm from vdd sets vg1 at 2vdd/3
  bias: ibias -> 20 uA to each block, vcm1 = 2vdd/3, vcm2 = vdd/2
- ctrl: en, range, trim3..0 -> switch gates (kit standard cells)
+ decoder: en, range, trim3..0 -> gate drivers -> range and trim switches
 ```
 
 The buffer's common-gate device (mcg) is regulated by a PMOS common-source stage (mfb) whose gate sits a resistor level shift above the input node, so the regulated node clears the supply when slow and cold. PMOS sources feed the common-gate drains, and a servo ties their current to the sinks' so that no bias current enters the biquad. A start-up pulse charges the level shift quickly after enable.
@@ -61,7 +61,7 @@ The tables are printed by `python3 doc/results.py` from the values of `signoff r
 | injection_low | -33.3 to 33.3, mean and 3 sigma | -14.8 to 16.43 | -15.34 to 16.65 | -15.43 to 17.46 | % |
 | pm_servo | at least 45 | 61.54 | 65.46 | 58.44 | deg |
 
-The model and logic rows (model_zt, logic_bench, logic_reset, flow_violations, flow_setup, flow_hold) have no bench yet and stand in [signoff/pending](signoff/pending). Power at the fast corner, which the specification does not judge, is 14.5 mW in the high range and 16.8 mW in the low range (`signoff sim signoff/nicbuf.toml power --corner fast`, extracted core).
+Power at the fast corner, which the specification does not judge, is 14.5 mW in the high range and 16.8 mW in the low range (`signoff sim signoff/nicbuf.toml power --corner fast`, extracted core).
 
 The trim bench sets the code in each range at 1.2 V and 27 C for each process corner and then holds it. It chose code 7 in both ranges at tt, 3 in both at slow, and 12 (high) and 13 (low) at fast. The bank's step is 6.1 % of its code-0 value, so codes 1 to 14 reach mid-code corners of 9.1 to 16.4 MHz. The untrimmed corner at mid-code spans 10.2 to 15.8 MHz over the three corners, supplies and temperatures.
 
@@ -117,14 +117,14 @@ The design review's findings and the runs that cover them are in [doc/design_rev
 
 ## Use
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Magic and KLayout as installed with the kit's tools, Python 3.11 with NumPy, pytest, gdstk and klayout (from PyPI), and `signoff`, the sign-off command installed on the build machines. `signoff` runs the benches at every corner, checks the drawn cells' DRC and LVS, and holds each figure to the specification's limits, which are locked in `signoff/nicbuf.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Magic and KLayout as installed with the kit's tools, OpenVAF, Icarus Verilog, the OpenROAD flow scripts under `FLOW_HOME` with Yosys and OpenROAD, Python 3.11 with NumPy, pytest, gdstk, klayout and Matplotlib (from PyPI), and `signoff`, the sign-off command installed on the build machines. `signoff` runs the benches at every corner, checks the drawn cells' DRC and LVS, and holds each figure to the specification's limits, which are locked in `signoff/nicbuf.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ```
 make            # the whole channel at typical: main (10 uA at 1 MHz, transient) and zt (AC, both ranges)
 make test       # the unit tests, the sizing script, the drawn cells and the whole sign-off, as CI runs them
 ```
 
-Other targets: `make layout` draws and extracts the drawn cells under build/, `make crossings` runs the short benches at the crossings and `make mismatch` the offset bench over 200 mismatch draws at tt (both recorded in doc/runs, outside CI), `make dr8` repeats the two-tone test with both tones 10 dB lower, and `make gmid` rebuilds the gm/ID tables and the switch on-resistance. `python3 -m nicbuf.sizing` prints every device with the reason for its size.
+Other targets: `make layout` draws and extracts the drawn cells under build/, `make model` compiles the Verilog-A model, `make flow` runs the control logic through the OpenROAD flow and `make ctrl` then writes circuits/ctrl.sp from the routed netlist. `make crossings` runs the short benches at the crossings, `make mismatch` the offset bench over 200 mismatch draws at tt, and `make sweeps` the model's IM3 against amplitude and trimmed passband with the channel's own im3 at two amplitudes (all recorded in doc/runs, outside CI). `make datasheet` runs zt and zin at the three corners and draws the datasheet's curves, `make dr8` repeats the two-tone test with both tones 10 dB lower, and `make gmid` rebuilds the gm/ID tables and the switch on-resistance. `python3 -m nicbuf.sizing` prints every device with the reason for its size.
 
 The trim routine takes the -3 dB corner measured at mid-code (8) in each range at 1.2 V and 27 C, and returns the code for each range:
 
@@ -138,9 +138,12 @@ python3 -m nicbuf.trim --high 12.6e6 --low 12.5e6
 |---|---|
 | circuits/ | one subcircuit a file, sizes with their reasons, wire loads of the blocks not drawn in circuits/wires/ |
 | benches/ | ngspice decks, the trim, stability and operating-point benches, and the drawn cells' block benches |
+| rtl/ | the decoder in SystemVerilog, its self-checking testbench and its reset test |
+| flow/ | the decoder's OpenROAD flow, its constraints, and the generator of circuits/ctrl.sp |
+| model/ | the Verilog-A model and the script of its sweeps |
 | layout/ | the script that draws the core from the kit's PCells, and the one that joins extracted fingers |
 | nicbuf/ | measurements, trim routine, loop-gain margins, netlist rewiring, gm/ID look-ups and sizing |
 | gmid/ | the gm/ID deck and its tables (generated by `make gmid`) |
 | signoff/ | locked limits, the configurations and the pending list |
 | tests/ | pytest, planted faults in tests/faults |
-| doc/ | design review, design notes, layout pictures, runs recorded outside CI |
+| doc/ | datasheet, design review, design notes, pictures and their scripts, runs recorded outside CI |
