@@ -180,3 +180,50 @@ Minor points of that review:
   oppoint benches.
 - rcm's switch is 12.05 Ohm at ss, 1.08 V, 85 C, against its 11.54 Ohm budget. It was not widened,
   because zt_low holds at that crossing (53.82 dBOhm).
+
+Review of the gate drivers, the decoder's flow and the model
+------------------------------------------------------------
+
+The gate drivers between the decoder and the switch arrays, the decoder's path from RTL through
+the OpenROAD flow, and the Verilog-A model changed the plan, so they were reviewed the same way.
+The reviewer worked the states with en low, power-up with en low (2 us and 20 ns supply ramps),
+a range change while the channel runs, supply and driver coupling into vg1, the drivers' static
+current, the constraints and the model's pins, in scratch decks at ss, tt and ff. No case blocks
+a row. Found sound, with the figure that shows it: with en low every switch is off and every
+idle plate held at vss whatever range and trim are; during a 20 ns supply ramp the largest bank
+switch vsg is 0.25 V and no idle plate rises above its vg node; on a range change at ss and ff
+every node recovers within 0.14 us, the disturbance is common mode and no junction at vg1 is
+forward biased by more than 68 mV; supply coupling into vg1 is common mode (27 uA/V a side at
+1 MHz) because the p and n banks share their gate nets; the drivers draw at most 1.1 uW at ff,
+85 C, 1.32 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+   * - RR1
+     - The constraints counted each driver input at 4.7 fF, where a full swing takes 5.7 to
+       6.3 fF at 0.13 um.
+     - minor
+     - Loads of 6.3 fF a driver: 0.033 pF on each trim output and 0.124 pF on lob.
+     - bench flow: no violation, 17.19 ns of setup and 0.234 ns of hold slack, no max-capacitance
+       or max-transition violation (rows flow_max_cap and flow_max_slew), and the routed netlist
+       unchanged (row ctrl_netlist).
+   * - RR2
+     - The range network's lob rose in 2.09 ns at ss, -20 C, 1.08 V against the 2 ns that its
+       driver was sized for.
+     - minor
+     - The sizing script's PMOS drive figure is 138 uA/um, and every PMOS last stage is 5 % wider.
+     - scratch transient of the decoder, drivers, banks and range network at that corner: 1.99 ns.
+       zt and trim at tt unchanged to the printed digit.
+   * - RR3
+     - The model read the low-range trim units from tb and never read its ltb pins, so a slip on
+       an ltb path could not move it.
+     - minor
+     - The model takes the low-range trim units from ltb3 to ltb0.
+     - bench logic, whose co-simulation drives the model's ltb pins from the RTL.

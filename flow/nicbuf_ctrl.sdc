@@ -13,21 +13,19 @@ set_input_transition 0.5 [all_inputs]
 set_output_delay -max 10 -clock control_bus [all_outputs]
 set_output_delay -min 0 -clock control_bus [all_outputs]
 
-# loads at 12 fF per um2 of gate area plus 20 fF of routing, 100 fF on lob. the trim and range outputs
-# see only gate drivers, 4.7 fF each (a 1 um nmos and a 2 um pmos), one for each pair of banks and one
-# more on lob for the range network, and lob also takes the small lo and lob gates of ota2 and dcoc
-# (4.7 fF).
-# 12 fF/um2 lies above the 8.1 fF/um2 that a switch pmos takes over a full swing at tt with its
-# channel at 0.8 V.
+# loads from the gate drivers' input charge over a full swing, 6.3 fF each at ff, 85 C, 1.32 V (a
+# 1 um nmos and a 2 um pmos at 0.13 um), plus 20 fF of routing and 100 fF on lob. each trim output
+# feeds one driver for each pair of banks, and lob feeds a third for the range network and the small
+# lo and lob gates of ota2 and dcoc (4.7 fF)
 set_load 0.020 [get_ports bias_en]
 set_load 0.039 [get_ports bias_enb]
 set_load 0.039 [get_ports lo]
-set_load 0.119 [get_ports lob]
-set_load 0.029 [get_ports {tb[3]}]
-set_load 0.029 [get_ports {tb[2]}]
-set_load 0.029 [get_ports {tb[1]}]
-set_load 0.029 [get_ports {tb[0]}]
-set_load 0.029 [get_ports {ltb[3]}]
-set_load 0.029 [get_ports {ltb[2]}]
-set_load 0.029 [get_ports {ltb[1]}]
-set_load 0.029 [get_ports {ltb[0]}]
+set_load 0.124 [get_ports lob]
+set_load 0.033 [get_ports {tb[3]}]
+set_load 0.033 [get_ports {tb[2]}]
+set_load 0.033 [get_ports {tb[1]}]
+set_load 0.033 [get_ports {tb[0]}]
+set_load 0.033 [get_ports {ltb[3]}]
+set_load 0.033 [get_ports {ltb[2]}]
+set_load 0.033 [get_ports {ltb[1]}]
+set_load 0.033 [get_ports {ltb[0]}]

@@ -575,7 +575,7 @@ DRIVE_SWING = 0.8 * 1.08
 # mean current per metre of a 0.13 um last stage over 10 to 90 % of the swing into a switch array at ss,
 # -20 C, 1.08 V. the nmos figure sits below the 360 uA/um seen with a sharp input, because the first
 # stage's own edge delays the fall
-PMOS_DRIVE = 145e-6 / 1e-6
+PMOS_DRIVE = 138e-6 / 1e-6
 NMOS_DRIVE = 280e-6 / 1e-6
 FIRST_STAGE = (1e-6, 2e-6)
 HOLD_AREA = 0.3e-6 * 5e-6

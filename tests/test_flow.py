@@ -150,7 +150,7 @@ def test_decode_errors_flag_wrong_and_middle_levels():
 def test_loads_come_from_the_constraints():
     found = run.loads((ROOT / "flow" / "nicbuf_ctrl.sdc").read_text())
     assert set(found) == set(ctrl_spice.PORTS[6:-2])
-    assert found["lob"] == pytest.approx(0.119)
+    assert found["lob"] == pytest.approx(0.124)
     assert found["bias_en"] == pytest.approx(0.020)
     assert max(found, key=found.get) == "lob"
 

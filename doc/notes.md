@@ -190,6 +190,10 @@ These were met while writing the testbenches of rtl/nicbuf_ctrl.sv and the logic
 
 **Trim-span check too tight for the fitted model.** The co-simulation first asked the low range's corner span from code 0 to 15 to lie within 10 % of the high range's. That held with the model's first defaults, but once the model carried the block benches' parameters the logic bench failed it with 2.564 against 2.102 (bench logic, tt). The spans are estimated from the drop at 13 MHz as if the response were Butterworth, and the low range's slower amplifiers bend the shape at code 0. The check now asks for the low range's log span within a factor of 2 of the high range's, which a low range without its own trim units (about 0.3) still fails.
 
+**Range driver's rise past 2 ns.** The review of the gate drivers measured the range network's lob rising in 2.09 ns (10 to 90 %) at ss, -20 C, 1.08 V with wcs passives, against the 2 ns that its last stage was sized for, and the banks' lob in 1.96 ns (scratch transient of the decoder, the drivers, four banks and the range network, range stepped at code 15). The PMOS drive figure of the sizing script was 145 uA/um, which a large last stage does not reach with its own drain capacitance. At 138 uA/um every PMOS last stage is 5 % wider, and the same deck gives 1.99 ns for the range network's lob and 1.87 ns for the banks'.
+
+**Driver loads in the constraints.** The constraints first counted each driver input at 12 fF/um2 of gate area, 4.7 fF. A charge deck of one driver input over a full swing gave 5.7 fF at ss, 6.0 fF at tt and 6.3 fF at ff, 85 C, 1.32 V, because overlap and Miller charge count at 0.13 um. The loads now use 6.3 fF a driver (0.033 pF on each trim output, 0.124 pF on lob). The routed netlist did not change, and the flow bench gives 17.19 ns of setup and 0.234 ns of hold slack.
+
 ## Model
 
 The model bench (`signoff sim signoff/nicbuf.toml model`) takes every parameter of model/nicbuf.va from block decks at the run's corner and compares the model with the transistor channel at code 8. Figures below come from that bench on the schematic, with the drawn cells extracted.
