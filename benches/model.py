@@ -26,6 +26,7 @@ def main():
     run(folder, "ota1", model.amplifier_deck(header, netlist, "ota1"))
     run(folder, "ota2", model.amplifier_deck(header, netlist, "ota2"))
     run(folder, "dcoc", model.offset_loop_deck(header, netlist))
+    run(folder, "tones", model.tones_deck(header, netlist))
     parameters = model.parameters(folder)
     card = folder / "model.inc"
     card.write_text(model.card(parameters))
@@ -47,15 +48,19 @@ def main():
     for name, _ in model.RANGES:
         print(f"f3db_{name}_mhz = {behaviour.f3db_mhz[name]:.4f}")
         print(f"transistor_f3db_{name}_mhz = {transistors.f3db_mhz[name]:.4f}")
+    error, where = model.worst_percent(behaviour.f3db_mhz, transistors.f3db_mhz)
+    print(f"f3db_err_pct = {error:.3f}")
+    print(f"note: the corners differ most in the {where} range")
     for name, _ in model.RANGES:
         print(f"fhp_{name}_khz = {behaviour.fhp_khz[name]:.4f}")
         print(f"transistor_fhp_{name}_khz = {transistors.fhp_khz[name]:.4f}")
     print(f"fhp_khz = {measure.worst(behaviour.fhp_khz.values(), 'max'):.4f}")
     print(f"in_pa = {behaviour.in_pa:.4f}")
     print(f"transistor_in_pa = {transistors.in_pa:.4f}")
-    frequency, data = model._read(folder, "model_high.dat")
-    at_3mhz = measure.value_at(frequency, 20 * model.np.log10(abs(data["zt"])), 3e6)
-    print(f"im3_high_db = {model.im3(folder, at_3mhz):.3f}")
+    for name, _ in model.RANGES:
+        frequency, data = model._read(folder, f"model_{name}.dat")
+        at_3mhz = measure.value_at(frequency, 20 * model.np.log10(abs(data["zt"])), 3e6)
+        print(f"im3_{name}_db = {model.im3(folder, at_3mhz, name=name):.3f}")
 
 
 if __name__ == "__main__":

@@ -59,6 +59,20 @@ module nicbuf_model(inp, inn, outp, outn, bias_en, lob, tb3, tb2, tb1, tb0, ltb3
   parameter real a2dc_low = 130.53;
   parameter real f2_low = 2.7228e+08;
   parameter real f2p2_low = 5.5603e+07;
+
+  // first integrator's distortion, a current into vg1 cubic in its feedback current, each range
+  parameter real kg1 = -1.2954e4;
+  parameter real kg1_low = -5.0981e3;
+
+  // what else hangs on each virtual ground near the corner, each range
+  parameter real gg1 = 1.2105e-04;
+  parameter real cg1 = 7.9323e-12;
+  parameter real gg1_low = 7.1702e-05;
+  parameter real cg1_low = 1.2357e-11;
+  parameter real gg2 = 8.3029e-05;
+  parameter real cg2 = 5.5959e-12;
+  parameter real gg2_low = 4.1471e-05;
+  parameter real cg2_low = 7.7576e-12;
   parameter real en1 = 1.2218e-09;
   parameter real fn1 = 7.4461e-13;
   parameter real en2 = 2.2208e-09;
@@ -78,7 +92,7 @@ module nicbuf_model(inp, inn, outp, outn, bias_en, lob, tb3, tb2, tb1, tb0, ltb3
   localparam real rs = 1e3;
 
   real vsup, on, low, high, c1, c2, cswitch, gr2, gr3, gr4, grcm, ip, in, ib;
-  real a1gain, w1, w12, a2gain, w2, w22, gdcoc, wdcoc, kt;
+  real a1gain, w1, w12, a2gain, w2, w22, gdcoc, wdcoc, kt, across, feedback;
 
   analog function real level;
     input v, vsup;
@@ -119,7 +133,12 @@ module nicbuf_model(inp, inn, outp, outn, bias_en, lob, tb3, tb2, tb1, tb0, ltb3
     ib = 0.5 * (ip - in);
 
     // first integrator: r2 and c1 to -v1, r3 to -v2, rcm to ground
-    I(g1) <+ -on * alpha * ib;
+    // the cubic is written on the feedback current, not on ib, because a term nonlinear in the input
+    // branch's current changed the model's ac response under openvaf and ngspice even at zero coefficient.
+    // feedback must not replace the linear r2 and c1 term below, which changed it as well
+    across = V(g1) + V(v1);
+    feedback = gr2 * across + ddt((c1 + high * cr2) * across);
+    I(g1) <+ -on * alpha * ib - (high * kg1 + low * kg1_low) * feedback * feedback * feedback;
     I(g1) <+ gr2 * (V(g1) + V(v1)) + ddt((c1 + high * cr2) * (V(g1) + V(v1)));
     I(g1) <+ gr3 * (V(g1) + V(v2)) + ddt(high * cr3 * (V(g1) + V(v2)));
     I(g1) <+ grcm * V(g1);
@@ -127,6 +146,10 @@ module nicbuf_model(inp, inn, outp, outn, bias_en, lob, tb3, tb2, tb1, tb0, ltb3
     // second integrator: r4 from v1, c2 to -v2
     I(g2) <+ gr4 * (V(g2) - V(v1)) + ddt(high * cr4 * (V(g2) - V(v1)));
     I(g2) <+ ddt(c2 * (V(g2) + V(v2)));
+
+    // virtual grounds. the conductance is a fit near 13 MHz, not a resistor, so it makes no noise
+    I(g1) <+ (high * gg1 + low * gg1_low) * V(g1) + ddt((high * cg1 + low * cg1_low) * V(g1));
+    I(g2) <+ (high * gg2 + low * gg2_low) * V(g2) + ddt((high * cg2 + low * cg2_low) * V(g2));
 
     // each side's resistor noise counts half in the differential signal
     I(g1) <+ white_noise(2 * kt * gr2, "r2") + white_noise(2 * kt * gr3, "r3") + white_noise(2 * kt * grcm, "rcm");

@@ -21,6 +21,8 @@ TONES = (61.5e6, 120e6)
 TONE_AMPS = 50e-6
 # 1.5 MHz is the widest spacing of which both tones and their product at 3 MHz are multiples
 RESOLUTION = 1.5e6
+# the first integrator's two-tone run. At tt, windows ending 0.1 and 0.2 us earlier moved its product by at most 0.9 dB
+TONE_RUN = 1e-6
 
 
 class ModelError(ValueError):
@@ -114,11 +116,14 @@ def buffer_deck(header, netlist):
 
 def amplifier_deck(header, netlist, which):
     """One OTA driven at its inputs by a differential source about 2vdd/3 and loaded as in the channel:
-    its loaded gain and its input-referred noise."""
+    its loaded gain, the admittance at its inputs and its input-referred noise. Everything that the channel
+    hangs on the virtual ground is there, the buffer included for OTA1."""
     if which == "ota1":
         inputs, outputs = ("vg1p", "vg1n"), ("v1p", "v1n")
-        elements = first_integrator("xdut")
-        nets = {"vg1p", "vg1n", "v1p", "v1n", "lob"}
+        elements = [*first_integrator("xdut"),
+                    "xcb inp inn vg1p vg1n gatep gaten gatep gaten pbias pbias ib_cb vcm1 bias_en vdd vss nicbuf_cb",
+                    "icb ib_cb 0 20u", "rsource inp inn 1k", "csource inp inn 0.3p"]
+        nets = {"inp", "inn", "vg1p", "vg1n", "v1p", "v1n", "lob"}
     elif which == "ota2":
         inputs, outputs = ("vg2p", "vg2n"), ("outp", "outn")
         elements = ["xdut vg2p vg2n outp outn cm2 cm2 lo lob ib_ota2 vcm2 vdd vss nicbuf_ota2", "iota2 ib_ota2 0 20u",
@@ -141,11 +146,33 @@ def amplifier_deck(header, netlist, which):
     out = f"v({outputs[0]}) - v({outputs[1]})"
 
     def steps(name):
-        return [f"save v({outputs[0]}) v({outputs[1]}) v({positive}) v({negative})",
+        return [f"save v({outputs[0]}) v({outputs[1]}) v({positive}) v({negative}) i(vdrive)",
                 "ac dec 20 1k 1g", f"let gain = ({out}) / (v({positive}) - v({negative}))",
-                f"wrdata {which}_{name}.dat gain",
+                f"let y = -i(vdrive) / v({positive})",
+                f"wrdata {which}_{name}.dat gain y",
                 *noise(f"v({outputs[0]}, {outputs[1]})", "vdrive", f"{which}_noise_{name}.dat")]
     return deck(f"nicbuf_{which} loaded as in the channel", header, netlist, elements, both_ranges(steps))
+
+
+def tones_deck(header, netlist, amplitude=TONE_AMPS, stop=TONE_RUN):
+    """The first integrator with the buffer's output on its virtual ground, both tones driven into vg1 as
+    currents: the product at v1, and the transimpedance from vg1 to v1 at the product's frequency to
+    refer it back to a current."""
+    first, second = TONES
+    elements = [*pins(), *first_integrator("xdut"),
+                "xcb inp inn vg1p vg1n gatep gaten gatep gaten pbias pbias ib_cb vcm1 bias_en vdd vss nicbuf_cb",
+                "icb ib_cb 0 20u", "rsource inp inn 1k", "csource inp inn 0.3p",
+                "iac vg1n vg1p dc 0 ac 1",
+                f"itone1 vg1n vg1p dc 0 sin(0 {amplitude} {first})", f"itone2 vg1n vg1p dc 0 sin(0 {amplitude} {second})",
+                *wires({"inp", "inn", "vg1p", "vg1n", "v1p", "v1n", "lob"})]
+
+    def steps(name):
+        return ["save v(v1p) v(v1n) v(vg1p) v(vg1n)", f"ac lin 1 {2 * first - second} {2 * first - second}",
+                "let zt = v(v1p) - v(v1n)", f"wrdata tones_{name}_ac.dat zt",
+                f"tran 0.1n {stop} 0 0.1n", "let vin = v(vg1p) - v(vg1n)", "let vout = v(v1p) - v(v1n)",
+                f"wrdata tones_{name}.dat vin vout"]
+    return deck("nicbuf_ota1 with the bank, the range network and the buffer's output, both tones into vg1",
+                header, netlist, elements, both_ranges(steps))
 
 
 def offset_loop_deck(header, netlist):
@@ -251,13 +278,13 @@ def behaviour(card):
 
 
 def model_deck(header, netlist, osdi, card, amplitude=TONE_AMPS):
-    """The model at code 8: transimpedance in both ranges, noise at 1 MHz and the two tones in the high range."""
+    """The model at code 8: transimpedance in both ranges, noise at 1 MHz and the two tones in both ranges."""
     control = [f"pre_osdi {osdi}"]
     control += both_ranges(lambda name: ["save v(outp) v(outn)", "ac dec 40 100 100meg",
                                                "let zt = v(outp) - v(outn)", f"wrdata model_{name}.dat zt"])
     control += ["alterparam high=1", "reset", *noise("v(outp, outn)", "iin", "model_noise.dat", "lin 3 0.9meg 1.1meg")]
-    control += ["save v(outp) v(outn)", f"tran 50p {2 / RESOLUTION} 0 50p",
-                "let vout = v(outp) - v(outn)", "wrdata model_tones.dat vout"]
+    control += both_ranges(lambda name: ["save v(outp) v(outn)", f"tran 50p {2 / RESOLUTION} 0 50p",
+                                         "let vout = v(outp) - v(outn)", f"wrdata {tones_file(name)} vout"])
     first, second = TONES
     elements = [behaviour(card), "iin inn inp dc 0 ac 1",
                 f"itone1 inn inp dc 0 sin(0 {amplitude} {first})", f"itone2 inn inp dc 0 sin(0 {amplitude} {second})"]
@@ -403,6 +430,45 @@ def cubic(current, voltage):
     return float(np.linalg.lstsq(basis, voltage, rcond=None)[0][3])
 
 
+def _phasors(time, values, bins):
+    """Complex amplitudes at the given bins of the last window, referred to time zero."""
+    start = time[-1] - 1 / RESOLUTION
+    points = 2 ** 13
+    coefficients = np.fft.rfft(measure.uniform(time, values, start, time[-1], points)) / points * 2
+    return [coefficients[index] * np.exp(-2j * math.pi * index * RESOLUTION * start) for index in bins]
+
+
+def integrator_cubic(time, vin, vout, transimpedance, admittances, degrees=60):
+    """The cubic k of the first integrator in i3 = k i^3, i being its feedback current through r2 and c1,
+    from its two-tone run. The feedback current at each tone is the voltage across c1 (vg1 + v1 of the half
+    circuit) times that element's admittance at the tone, and the product at v1 is referred back to a
+    current by the transimpedance from vg1 to v1 at the product's frequency. Only a product within the
+    given angle of 0 or 180 degrees from 3/4 of the tones' cube counts as a cubic."""
+    time, vin, vout = (np.asarray(values, float) for values in (time, vin, vout))
+    if not (time.shape == vin.shape == vout.shape) or time.size < 2 or not all(np.all(np.isfinite(values)) for values in (time, vin, vout)):
+        raise ModelError("the two-tone run needs finite times and values of the same length")
+    if np.any(np.diff(time) <= 0) or time[-1] - time[0] < 1.5 / RESOLUTION:
+        raise ModelError("the two-tone run must rise in time and last one and a half windows or more")
+    if not all(np.isfinite(value) and abs(value) > 0 for value in (transimpedance, *admittances)) or len(admittances) != 2:
+        raise ModelError("the transimpedance and both admittances must be finite and not zero")
+    bins = [int(round(frequency / RESOLUTION)) for frequency in (*TONES, 2 * TONES[0] - TONES[1])]
+    first, second = (phasor * admittance for phasor, admittance in zip(_phasors(time, (vin + vout) / 2, bins[:2]), admittances))
+    product, = _phasors(time, vout, bins[2:])
+    if min(abs(first), abs(second)) <= 0:
+        raise ModelError("the two-tone run carries no tones")
+    value = product / transimpedance / (0.75 * first ** 2 * np.conj(second))
+    angle = abs(math.degrees(np.angle(value)))
+    if degrees < angle < 180 - degrees:
+        raise ModelError(f"the first integrator's product is {angle:.0f} degrees from its tones' cube, not a cubic")
+    return math.copysign(abs(value), value.real)
+
+
+def feedback_admittance(values, frequency, low=False):
+    """r2 and c1 of the first integrator at code 8 in one range, from the model's parameters."""
+    return (1 / values["r2"] + low / values["r2u"]
+            + 2j * math.pi * frequency * (bank_value(values, low=low) + (not low) * values["cr2"]))
+
+
 def resistor(high, low, at=1e6, across=13e6):
     """(r, its low-range unit, the capacitance across it in the high range) from each range's admittance."""
     (high_f, high_y), (low_f, low_y) = _sweep(*high), _sweep(*low)
@@ -434,6 +500,47 @@ def bank(capacitance):
     return values
 
 
+def bank_value(values, code=MID_CODE, low=False):
+    """The bank's capacitance at a code in one range, from the model's parameters."""
+    total = values["cbase"] + low * values["cl"]
+    for bit, step in enumerate(BITS):
+        if code & step:
+            total += values[BANK_NAMES[bit]] + low * values[LOW_NAMES[bit]]
+    return total
+
+
+def modelled_admittance(values, which, frequency, gain, low=False):
+    """What the model already hangs on an OTA's virtual ground when that OTA is driven alone with a gain
+    from its input to its output, per unit of input: r2, c1, r3 and rcm at vg1, r4 and c2 at vg2."""
+    s = 2j * math.pi * np.asarray(frequency, float)
+    high = not low
+    capacitance = bank_value(values, low=low)
+    if which == "ota1":
+        y2 = 1 / values["r2"] + low / values["r2u"] + s * (capacitance + high * values["cr2"])
+        y3 = 1 / values["r3"] + low / values["r3u"] + s * high * values["cr3"]
+        return y2 * (1 + gain) + y3 + 1 / values["rcm"] + low / values["rcmu"]
+    if which == "ota2":
+        y4 = 1 / values["r4"] + low / values["r4u"] + s * high * values["cr4"]
+        return y4 + s * capacitance * (1 + gain)
+    raise ModelError(f"no amplifier {which!r}")
+
+
+@dataclasses.dataclass(frozen=True)
+class Shunt:
+    conductance: float
+    capacitance: float
+
+
+def shunt(frequency, admittance, at=13e6):
+    """A residual admittance to ground as g + sC, from its point nearest at."""
+    frequency, admittance = _sweep(frequency, admittance)
+    where, value = _nearest(frequency, admittance, at)
+    capacitance = value.imag / (2 * math.pi * where)
+    if capacitance <= 0:
+        raise ModelError(f"the virtual ground's residual admittance at {where:g} Hz is {value:.4g}, not capacitive")
+    return Shunt(value.real, capacitance)
+
+
 def worst_difference(model, transistors):
     """(largest absolute difference, its range) between two {range: dB} figures with the same ranges."""
     if not isinstance(model, dict) or not isinstance(transistors, dict) or sorted(model) != sorted(transistors) or not model:
@@ -443,6 +550,15 @@ def worst_difference(model, transistors):
         raise ModelError("every figure must be a finite number")
     name = max(model, key=lambda key: abs(model[key] - transistors[key]))
     return abs(model[name] - transistors[name]), name
+
+
+def worst_percent(model, transistors):
+    """(largest absolute difference in % of the transistors' figure, its range) between two {range: figure}."""
+    worst_difference(model, transistors)
+    if any(value <= 0 for value in transistors.values()):
+        raise ModelError("the transistors' figures must be positive")
+    name = max(model, key=lambda key: abs(model[key] / transistors[key] - 1))
+    return 100 * abs(model[name] / transistors[name] - 1), name
 
 
 def card(parameters, name="nicbuf_corner"):
@@ -501,12 +617,27 @@ def parameters(folder):
 
     for which, prefix in (("ota1", "a1"), ("ota2", "a2")):
         for name, _ in RANGES:
+            suffix = "" if name == "high" else "_low"
             frequency, data = _read(folder, f"{which}_{name}.dat")
-            values.update(_pole_parameters(prefix, amplifier(frequency, data["gain"]), "" if name == "high" else "_low"))
+            values.update(_pole_parameters(prefix, amplifier(frequency, data["gain"]), suffix))
+            # the virtual ground's switches, wiring, input pair and the buffer's output, which the
+            # finite gain near the corner turns into less damping
+            residual = data["y"] - modelled_admittance(values, which, frequency, data["gain"], name == "low")
+            fit = shunt(frequency, residual)
+            node = f"g{prefix[1]}"
+            values.update({f"g{node}{suffix}": fit.conductance, f"c{node}{suffix}": fit.capacitance})
         # the drive is half the differential input, so its input-referred noise is the half circuit's
         noise_data = measure.read_wrdata(folder / f"{which}_noise_high.dat")
         terms = noise_terms(noise_data["frequency"].real, noise_data["inoise_spectrum"].real)
         values.update({f"en{prefix[1]}": terms.white, f"fn{prefix[1]}": terms.flicker})
+
+    for name, _ in RANGES:
+        suffix = "" if name == "high" else "_low"
+        transimpedance = complex(measure.read_wrdata(folder / f"tones_{name}_ac.dat")["zt"][0])
+        data = measure.read_wrdata(folder / f"tones_{name}.dat")
+        admittances = [feedback_admittance(values, tone, name == "low") for tone in TONES]
+        values[f"kg1{suffix}"] = integrator_cubic(data["time"].real, data["vin"].real, data["vout"].real,
+                                                  transimpedance, admittances)
 
     for name, _ in RANGES:
         suffix = "" if name == "high" else "_low"
@@ -547,9 +678,13 @@ def figures(folder, prefix):
     return Figures(zt, f3db, fhp, float(noise_data["inoise_spectrum"][1].real) * 1e12)
 
 
-def im3(folder, zt_db_at_3mhz, amplitude=TONE_AMPS):
-    """Input-referred IM3 of the model's two-tone run, in dB below one tone."""
-    data = measure.read_wrdata(Path(folder) / "model_tones.dat")
+def tones_file(name="high"):
+    return "model_tones.dat" if name == "high" else f"model_tones_{name}.dat"
+
+
+def im3(folder, zt_db_at_3mhz, amplitude=TONE_AMPS, name="high"):
+    """Input-referred IM3 of the model's two-tone run in one range, in dB below one tone."""
+    data = measure.read_wrdata(Path(folder) / tones_file(name))
     time = data["time"].real
     frequencies, amplitudes = measure.spectrum(time, data["vout"].real, time[-1] - 1 / RESOLUTION, RESOLUTION, 2 ** 13)
     product = measure.amplitude_at(frequencies, amplitudes, 2 * TONES[0] - TONES[1])

@@ -183,3 +183,145 @@ def test_behaviour_replaces_the_transistor_channel():
     assert "nicbuf.sp" not in text
     assert "nicbuf_behaviour\n" in text and ".include model.inc" in text
     assert text.count(" nicbuf_corner") == 1
+
+
+def known_parameters():
+    values, _ = known_bank()
+    values.update(r2=1000.0, r2u=290.0, cr2=280e-15, r3=1008.0, r3u=291.0, cr3=260e-15,
+                  r4=2000.0, r4u=578.0, cr4=140e-15, rcm=2000.0, rcmu=574.0)
+    return values
+
+
+def test_bank_value_at_mid_code_in_both_ranges():
+    values = known_parameters()
+    assert model.bank_value(values) == pytest.approx(9e-12)
+    assert model.bank_value(values, low=True) == pytest.approx(9e-12 + 21e-12 + 10.3e-12)
+    assert model.bank_value(values, code=5) == pytest.approx(6e-12 + 0.4e-12 + 1.5e-12)
+
+
+@pytest.mark.parametrize("which", ["ota1", "ota2"])
+@pytest.mark.parametrize("low", [False, True])
+def test_virtual_ground_shunt_of_known_network(which, low):
+    values = known_parameters()
+    frequency = np.logspace(3, 9, 121)
+    gain = two_pole(260, 410e6, 240e6, frequency)
+    s = 2j * math.pi * frequency
+    drive = model.modelled_admittance(values, which, frequency, gain, low) + 1.2e-4 + s * 7.9e-12
+    fit = model.shunt(frequency, drive - model.modelled_admittance(values, which, frequency, gain, low))
+    assert (fit.conductance, fit.capacitance) == pytest.approx((1.2e-4, 7.9e-12), rel=1e-6)
+
+
+def test_modelled_admittance_of_the_first_integrator():
+    values = known_parameters()
+    frequency = np.array([13e6])
+    s = 2j * math.pi * 13e6
+    expected = (1 / 1000 + s * (9e-12 + 280e-15)) * 31 + 1 / 1008 + s * 260e-15 + 1 / 2000
+    assert model.modelled_admittance(values, "ota1", frequency, 30, False)[0] == pytest.approx(expected, rel=1e-12)
+    with pytest.raises(ModelError):
+        model.modelled_admittance(values, "ota3", frequency, 30, False)
+
+
+def test_feedback_admittance_of_r2_and_c1():
+    values = known_parameters()
+    s = 2j * math.pi * 61.5e6
+    assert model.feedback_admittance(values, 61.5e6) == pytest.approx(1 / 1000 + s * (9e-12 + 280e-15))
+    assert model.feedback_admittance(values, 61.5e6, low=True) == pytest.approx(1 / 1000 + 1 / 290 + s * 40.3e-12)
+
+
+def test_shunt_that_is_not_capacitive_fails():
+    frequency = np.logspace(6, 8, 41)
+    s = 2j * math.pi * frequency
+    with pytest.raises(ModelError, match="not capacitive"):
+        model.shunt(frequency, -(1.2e-4 + s * 7.9e-12))
+    with pytest.raises(ModelError):
+        model.shunt(frequency[:5], 1.2e-4 + s[:5] * 7.9e-12)
+    garbled = 1.2e-4 + s * 7.9e-12
+    garbled[3] = np.nan
+    with pytest.raises(ModelError):
+        model.shunt(frequency, garbled)
+
+
+ADMITTANCES = (1e-3 + 3.47e-3j, 1e-3 + 6.77e-3j)
+
+
+def two_tone_run(k, transimpedance, lag_degrees=0.0):
+    """vg1 and v1 of a half circuit, doubled as differential: tones across c1, and the product of k v^3."""
+    time = np.linspace(0, model.TONE_RUN, 20001)
+    first, second = model.TONES
+    across = {first: 7.6e-3 * np.exp(0.4j), second: 4.4e-3 * np.exp(-1.1j)}
+    gate = {first: 1.2e-3 * np.exp(2.0j), second: 1.3e-3 * np.exp(2.6j)}
+    feedback = {tone: across[tone] * admittance for tone, admittance in zip(model.TONES, ADMITTANCES)}
+    current = k * 0.75 * feedback[first] ** 2 * np.conj(feedback[second]) * np.exp(1j * math.radians(lag_degrees))
+    vin = sum(2 * abs(gate[tone]) * np.cos(2 * math.pi * tone * time + np.angle(gate[tone])) for tone in model.TONES)
+    vout = sum(2 * abs(across[tone] - gate[tone]) * np.cos(2 * math.pi * tone * time + np.angle(across[tone] - gate[tone]))
+               for tone in model.TONES)
+    product = current * transimpedance
+    vout += abs(product) * np.cos(2 * math.pi * (2 * first - second) * time + np.angle(product))
+    return time, vin, vout
+
+
+@pytest.mark.parametrize("k", [-1.6e3, 450.0])
+def test_integrator_cubic_of_known_product(k):
+    transimpedance = 1950 * np.exp(-1j * math.radians(11))
+    time, vin, vout = two_tone_run(k, transimpedance)
+    assert model.integrator_cubic(time, vin, vout, transimpedance, ADMITTANCES) == pytest.approx(k, rel=1e-2)
+
+
+def test_integrator_cubic_keeps_the_magnitude_of_a_lagging_product():
+    transimpedance = 1950 * np.exp(-1j * math.radians(11))
+    time, vin, vout = two_tone_run(-1.6e3, transimpedance, lag_degrees=30)
+    assert model.integrator_cubic(time, vin, vout, transimpedance, ADMITTANCES) == pytest.approx(-1.6e3, rel=1e-2)
+
+
+def test_integrator_cubic_in_quadrature_fails():
+    transimpedance = 1950 + 0j
+    time, vin, vout = two_tone_run(-1.6e3, transimpedance, lag_degrees=90)
+    with pytest.raises(ModelError, match="not a cubic"):
+        model.integrator_cubic(time, vin, vout, transimpedance, ADMITTANCES)
+
+
+def test_garbled_two_tone_run_fails():
+    transimpedance = 1950 + 0j
+    time, vin, vout = two_tone_run(-1.6e3, transimpedance)
+    with pytest.raises(ModelError):
+        model.integrator_cubic(time[:5000], vin[:5000], vout[:5000], transimpedance, ADMITTANCES)
+    with pytest.raises(ModelError):
+        model.integrator_cubic(time, vin, vout, 0j, ADMITTANCES)
+    with pytest.raises(ModelError):
+        model.integrator_cubic(time, vin[:-1], vout, transimpedance, ADMITTANCES)
+    broken = vout.copy()
+    broken[100] = np.nan
+    with pytest.raises(ModelError):
+        model.integrator_cubic(time, vin, broken, transimpedance, ADMITTANCES)
+    with pytest.raises(ModelError):
+        model.integrator_cubic(time[::-1], vin, vout, transimpedance, ADMITTANCES)
+    with pytest.raises(ModelError):
+        model.integrator_cubic(time, vin, vout, transimpedance, (ADMITTANCES[0], 0j))
+    with pytest.raises(ModelError, match="no tones"):
+        model.integrator_cubic(time, 0 * vin, 0 * vout, transimpedance, ADMITTANCES)
+
+
+@pytest.mark.parametrize("first, second", [((12.55, 12.60), (12.51, 12.72)), ((12.51, 12.72), (12.55, 12.60))])
+def test_worst_percent_in_both_orders(first, second):
+    model_corners = dict(zip(("high", "low"), first))
+    transistor_corners = dict(zip(("high", "low"), second))
+    error, name = model.worst_percent(model_corners, transistor_corners)
+    assert name == "low"
+    assert error == pytest.approx(100 * abs(model_corners["low"] / transistor_corners["low"] - 1))
+    swapped = {"high": first[1], "low": first[0]}
+    reference = {"high": second[1], "low": second[0]}
+    assert model.worst_percent(swapped, reference)[1] == "high"
+
+
+def test_worst_percent_of_known_corners():
+    assert model.worst_percent({"high": 12.375, "low": 12.6}, {"high": 12.5, "low": 12.6}) == pytest.approx((1.0, "high"))
+    assert model.worst_percent({"high": 25.0, "low": 12.6}, {"high": 12.5, "low": 12.6})[0] == pytest.approx(100.0)
+
+
+def test_worst_percent_needs_positive_finite_figures():
+    with pytest.raises(ModelError):
+        model.worst_percent({"high": 12.5, "low": 12.6}, {"high": 0.0, "low": 12.6})
+    with pytest.raises(ModelError):
+        model.worst_percent({"high": 12.5, "low": math.inf}, {"high": 12.5, "low": 12.6})
+    with pytest.raises(ModelError):
+        model.worst_percent({"high": 12.5}, {"high": 12.5, "low": 12.6})

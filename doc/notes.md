@@ -170,8 +170,20 @@ These were met while writing the testbenches of rtl/nicbuf_ctrl.sv and the logic
 
 The model bench (`signoff sim signoff/nicbuf.toml model`) takes every parameter of model/nicbuf.va from block decks at the run's corner and compares the model with the transistor channel at code 8. Figures below come from that bench on the schematic, with the drawn cells extracted.
 
-**Corner of the model below the transistors.** At tt the model's -3 dB corner at code 8 was 12.23 MHz in the high range and 12.43 MHz in the low range, against 12.51 and 12.60 MHz on transistors. At slow it was 1.7 % low and at fast 3.0 % low in the high range. The transimpedance at 1 MHz agrees within 0.04 dB at all three corners, and the high-pass corner and the noise at 1 MHz agree within 2.4 % and 0.4 %. The bank, the range network's resistors with what their off switches put across them, and each amplifier's loaded gain matched at DC and 13 MHz are all in the model. What it leaves out is the capacitance at the two virtual grounds, that is the amplifiers' input pairs, the buffer's output and the wiring. That is the likely cause, but no run has shown it, and the corner stays as it is.
+**Corner of the model below the transistors.** At tt the model's -3 dB corner at code 8 was 12.23 MHz in the high range and 12.43 MHz in the low range, against 12.51 and 12.60 MHz on transistors, and at slow and fast it was 1.4 to 3.0 % low (bench model). A scratch AC run of the channel at tt, with 0 V sources at the buffer's outputs and at the offset loop's injection outputs, gave each block's transfer in place. At 13 MHz the loaded gains of OTA1 and OTA2 agreed with the model's fits within 0.4 % and 0.4 degrees, the buffer's current gain was 1.000 at -0.24 degrees and the offset loop injected 0.09 % of the signal current, so none of these moves the corner. KCL at vg1 and vg2 with the model's own element values left a residual admittance to ground of 0.13 mS and 7.2 pF at vg1 and 0.08 mS and 5.5 pF at vg2 in the high range. vg1 carries the switches' overlap and junctions, the input pair, the buffer's output and the wiring, none of which the model held, and no run split the residual among them. With that residual added, the model's equations evaluated from the same run gave the transistors' corner. Near the corner OTA1's gain is about 30 at -87 degrees, so a capacitance on its virtual ground draws a current in antiphase with r2's, which takes damping away and raises the corner. Extra capacitance at the virtual grounds therefore moves this corner up. The amplifier decks now read the current of their drive, OTA1's deck carries the buffer on its inputs, and what the model does not already carry at the 12.6 MHz point becomes gg1, cg1, gg2 and cg2 for each range. The model's corners at code 8 now lie within 0.30 % (tt), 0.10 % (slow) and 0.50 % (fast) of the transistors' in the worse range, which the row model_f3db holds to 1 %, and the transimpedance at 1 MHz within 0.04 dB. The noise at 1 MHz rose from 15.84 to 16.07 pA/rtHz (15.87 on transistors), because OTA1's input noise now also drives cg1.
 
 **IM3 term in the wrong place.** The cubic was first meant for the buffer's current transfer. A DC sweep of the buffer with the first integrator as its load gave a cubic of that transfer 126 dB below a 50 uA tone, while a two-tone run of the same block (61.5 and 120 MHz, 1.33 us, tt) put 0.47 nA of the 3 MHz product into the source and 0.54 nA into the biquad. The product is a voltage at the buffer's input that drives current around through the source's 1 kOhm, so the cubic now sits in the model's input impedance. Its coefficient comes from the same DC sweep, from the input voltage against the input current over twice the tone's amplitude. The two-tone block run took 153 s and had not settled in its first window, so it is not part of the bench. The static cubic gives 104 dB for the buffer alone (tt) against about 100 dB from that unsettled run. The model gives 103 dB at tt against 89.2 dB for the transistor channel (bench im3), so the rest of the channel's distortion is not in the model yet.
 
-**Block bench of OTA2 lost its operating point.** With the offset loop's degeneration resistor at a tenth of its length (the planted fault dropped_digit_rdeg, tt), the OTA2 block deck fell back to ngspice's transient operating point and the bench stopped. The deck loaded OTA2 with the whole offset-loop cell, whose integrator runs open there. OTA2 is now loaded with that cell's sense divider alone, four rppd units a side as drawn, and the bench completes with and without the fault.
+**IM3 from the first integrator.** Scratch two-tone runs of the channel in the high range at tt (1.5 us, the last 0.667 us analysed) gave 89.6 dB with the tones in the Norton source and 92.6 dB with the same tones driven as currents straight into vg1, so most of the product arises behind the buffer. The first integrator alone (OTA1, c1, the range network and the buffer's output, with vg2 and the outputs held, tones into vg1) put 1.12 nA of product on vg1 in the high range (93.0 dB) and 0.44 nA in the low range (101.1 dB). With ideal resistors and capacitors in place of the range network and the bank, the high range gave 0.83 nA (95.6 dB), so their switches add about a quarter and OTA1 or the buffer's output, which no run separated, gives the rest. OTA1 driven at its inputs with 2 mV tones, about what the channel leaves on vg1, gave 0.36 nV at its input, so the input pair is not the source. That run left v1 at a fifth of the channel's swing, because c1 fed the drive forward, so it says nothing about the output stage. Against the feedback current through r2 and c1 the product lags a static cubic by 30 degrees in the high range and 41 degrees in the low range, while against the voltage across c1 it lies 83 and 73 degrees off. The model now injects into vg1 a current cubic in that feedback current, with kg1 for each range from the same block run (tones_deck, 1 us) at the run's corner. The buffer's static cubic stays. The block run adds about 110 s and the low range's two-tone run about 50 s, so the bench now takes 5.0 to 5.4 minutes a corner.
+
+| Corner | Model, high | Transistors, high | Model, low | Transistors, low |
+|---|---|---|---|---|
+| tt | 90.27 | 89.24 | 97.23 | 94.20 |
+| slow | 89.39 | 88.28 | 95.10 | 92.47 |
+| fast | 89.91 | 89.17 | 98.07 | 94.92 |
+
+IM3 in dB below one tone, from bench model and bench im3 (extracted core). The high range agrees within 1.1 dB. The low range is 2.6 to 3.2 dB short of the transistors' distortion, and at tt and fast it lies just outside 3 dB. In the low range the first integrator's term and the buffer's are of the same size, so the low range shows an error in the buffer's term most. That term comes from a DC sweep and gave 104 dB at tt against about 100 dB from the unsettled two-tone run of the buffer, which points at the buffer's static cubic as the shortfall. No run has yet shown it.
+
+**AC response changed by a cubic in the input branch's current.** Written as a current into g1 cubic in ib, the new term moved the model's corner at code 8 (bench model, tt) from 12.55 to 12.47 MHz in the high range and from 12.60 to 12.39 MHz in the low range, with its coefficient at zero as well. Written with pow(), or on a node of its own fed from ib, it lost the roll-off altogether. The cause, in OpenVAF or in ngspice's OSDI interface, was not found. The term is written on the feedback current through r2 and c1 (nodes g1 and v1), which leaves the AC response exactly as it was, as long as the linear r2 and c1 contribution stays written on its own.
+
+**Block bench of OTA2 lost its operating point.** With the offset loop's degeneration resistor at a tenth of its length (the planted fault dropped_digit_rdeg, tt), the OTA2 block deck fell back to ngspice's transient operating point and the bench stopped. The deck loaded OTA2 with the whole offset-loop cell, whose integrator runs open there. OTA2 is now loaded with that cell's sense divider alone, four rppd units a side as drawn, and the bench completes with and without the fault. With the model's new terms, the fault applied to a copy gave a high-pass corner of 38.5 kHz at tt in both the model and the transistors (bench model), so model_fhp still catches it.
