@@ -109,8 +109,10 @@ module nicbuf_model(inp, inn, outp, outn, bias_en, lob, tb3, tb2, tb1, tb0, ltb3
     low = 1 - level(V(lob, vss), vsup);
     high = 1 - low;
     c1 = cbase + cl * low
-       + (ct0 + clt0 * low) * (1 - level(V(tb0, vss), vsup)) + (ct1 + clt1 * low) * (1 - level(V(tb1, vss), vsup))
-       + (ct2 + clt2 * low) * (1 - level(V(tb2, vss), vsup)) + (ct3 + clt3 * low) * (1 - level(V(tb3, vss), vsup));
+       + ct0 * (1 - level(V(tb0, vss), vsup)) + ct1 * (1 - level(V(tb1, vss), vsup))
+       + ct2 * (1 - level(V(tb2, vss), vsup)) + ct3 * (1 - level(V(tb3, vss), vsup))
+       + clt0 * (1 - level(V(ltb0, vss), vsup)) + clt1 * (1 - level(V(ltb1, vss), vsup))
+       + clt2 * (1 - level(V(ltb2, vss), vsup)) + clt3 * (1 - level(V(ltb3, vss), vsup));
     c2 = c1;
     gr2 = 1 / r2 + low / r2u;
     gr3 = 1 / r3 + low / r3u;
