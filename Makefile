@@ -87,7 +87,7 @@ sweeps: layout model
 datasheet: layout
 	mkdir -p build/datasheet
 	for corner in tt slow fast; do for bench in zt zin; do echo "$$corner $$bench"; done; done | \
-	  xargs -P 3 -n 2 sh -c 'signoff sim signoff/nicbuf.toml $$1 --corner $$0 --out build/datasheet/$$0_$$1 > build/datasheet/$$0_$$1.txt 2>&1'
+	  xargs -P 6 -n 2 sh -c 'signoff sim signoff/nicbuf.toml $$1 --corner $$0 --out build/datasheet/$$0_$$1 > build/datasheet/$$0_$$1.txt 2>&1'
 	$(PYTHON) doc/plots.py
 	for cell in $(DRAWN); do $(PYTHON) doc/layout_png.py build/gds/$$cell.gds doc/$$cell.png || exit 1; done
 

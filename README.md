@@ -13,7 +13,7 @@ nicbuf is one differential receive-baseband channel for a SAW-less LTE receiver 
  decoder: en, range, trim3..0 -> gate drivers -> range and trim switches
 ```
 
-The buffer's common-gate device (mcg) is regulated by a PMOS common-source stage (mfb) whose gate sits a resistor level shift above the input node, so the regulated node clears the supply when slow and cold. PMOS sources feed the common-gate drains, and a servo ties their current to the sinks' so that no bias current enters the biquad. A start-up pulse charges the level shift quickly after enable.
+The buffer's common-gate device (mcg) is regulated by a PMOS common-source stage (mfb) whose gate sits a resistor level shift above the input node, so the regulated node clears the supply when slow and cold. PMOS sources feed the common-gate drains, and a servo ties their current to the sinks' so that no bias current enters the biquad. A start-up pulse charges the level shift quickly after enable. The decoder is written in SystemVerilog and routed by the kit's stock OpenROAD flow, and gate drivers between it and the switch arrays keep its outputs within the kit's Liberty limits. A Verilog-A model with its parameters from block simulations carries the records that are too long for transistors, and the [datasheet](doc/datasheet.md) gives the pins, conditions, curves and the trim procedure.
 
 ## Results
 
