@@ -6,7 +6,7 @@ and a second reading of the plan repeated DR11 as its one case. The review of th
 found DR12 to DR18 and the minor points at the end. Each table row keeps the failing case, its
 severity, the fix now in the design, and the run that covers it.
 
-Figures are from ``signoff run signoff/nicbuf.toml`` at the corners of the locked limits (tt is
+Figures are from the CI run of commit 042903a on a clean clone: ``signoff run signoff/nicbuf.toml`` at the corners of the locked limits (tt is
 1.2 V and 27 C, slow is ss at 1.08 V and -20 C with wcs passives, fast is ff at 1.32 V and 85 C
 with bcs passives) and from ``signoff run signoff/crossings.toml`` at the crossings of the
 specification's ranges (ss at 1.32 V and -20 C, ff at 1.08 V and 85 C, tt and ss at 1.08 V and
@@ -38,7 +38,7 @@ Review of the plan
      - blocks zin at fast
      - mcg at 9 mS and 0.13 um, mfb at 0.25 um for its transit frequency, 110 fF on mcg's gate for
        the loop's phase margin.
-     - bench zin on the extracted buffer: 35.8 Ohm at tt, 32.8 at slow, 39.6 at fast and at most 46.2 at the crossings (ss, 1.08 V, 85 C). Bench stab: pm_cb 52.1, 52.0 and 52.7 degrees at tt, slow and fast, at least 50.4 at the crossings.
+     - bench zin on the extracted buffer: 35.8 Ohm at tt, 32.8 at slow, 39.6 at fast and at most 46.2 at the crossings (ss, 1.08 V, 85 C). Bench stab: pm_cb 51.7, 51.4 and 52.3 degrees at tt, slow and fast, at least 50.0 at the crossings.
    * - DR3
      - PMOS range switches at 2vdd/3 have about 0.1 V of overdrive at ss, -20 C, 1.08 V, which moved
        zt_low and the trimmed f3db_low.
@@ -99,7 +99,7 @@ Review of the plan
      - An rppd level shift (40 bent legs, 960 kOhm) carries a replica current (vdd - vsg)/R from a
        PMOS source into x and is bypassed by 15 pF of MIM. The source is 2.4 by 16 um because the
        two halves' shifts set the buffer's input offset (DR17).
-     - bench oppoint (x window above), bench noise 15.9, 14.4 and 17.7 pA/rtHz at tt, slow and fast, bench stab pm_cb 52.1, 52.0 and 52.7 degrees at tt, slow and fast, at least 50.4 at the crossings.
+     - bench oppoint (x window above), bench noise 15.9, 14.4 and 17.7 pA/rtHz at tt, slow and fast, bench stab pm_cb 51.7, 51.4 and 52.3 degrees at tt, slow and fast, at least 50.0 at the crossings.
 
 The second reading of the plan had one case, that a PMOS source follower can't give the buffer's
 0.15 to 0.25 V shift at ss, -20 C and 1.08 V. It is DR11, and the resistor shift of the first cut
@@ -160,7 +160,7 @@ Review of the first channel
        1 kOhm. The level-shift source is sixteen times larger, and the low range switches in
        thirty more injection units a side.
      - bench offset, rows injection_high and injection_low (3 sigma of 30 draws within a third
-       of the range): at 3 sigma 20.7, 22.2 and 20.0 % (high) and 16.4, 16.7 and 17.5 % (low) at tt, slow and fast, and 24.2 and 17.4 % over 200 draws at tt (make mismatch).
+       of the range): at 3 sigma 16.7, 17.9 and 16.1 % (high) and 9.3, 10.0 and 9.5 % (low) at tt, slow and fast, and 24.2 and 17.4 % over 200 draws at tt (make mismatch, recorded before the gate drivers were added, which changed the order of the fixed-seed draws).
    * - DR18
      - The buffer's sources and sinks differed by about 20 uA a side at slow and fast, which entered
        the TIA.
@@ -174,7 +174,7 @@ Minor points of that review:
 - The cross-coupled load pairs cancel a share of their first stage's conductance that the
   operating point sets, not a width ratio, and the comments now say so. Bench oppoint prints the
   share, and rows share_ota1 and share_ota2 hold every one of 30 mismatch draws at tt below 0.8
-  (at most 0.587 and 0.670).
+  (at most 0.589 and 0.679).
 - The idle trim units' plates are held at vss by a small NMOS on each switch's gate.
 - The trim bench fails when ngspice falls back to a transient operating point, as do the stab and
   oppoint benches.

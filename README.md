@@ -17,9 +17,9 @@ The buffer's common-gate device (mcg) is regulated by a PMOS common-source stage
 
 ## Results
 
-The current buffer (nicbuf_cb), the bias generator (nicbuf_bias) and the first OTA (nicbuf_ota1) are drawn by layout/core.py and pass the kit's DRC and LVS. Every channel figure below comes from their extracted layouts (Magic, capacitance only, with each device's fingers joined by layout/merge.py) and from the schematics of the other blocks, simulated by `signoff` in ngspice 45 with the kit's models. Corner names are those of the locked limits: tt is 1.2 V and 27 C, slow is ss at 1.08 V and -20 C with rppd and MIM at wcs, fast is ff at 1.32 V and 85 C at bcs.
+The current buffer (nicbuf_cb), the bias generator (nicbuf_bias) and the first OTA (nicbuf_ota1) are drawn by layout/core.py and pass the kit's DRC and LVS. Every channel figure below comes from their extracted layouts (Magic, capacitance only, with each device's fingers joined by layout/merge.py) and from the schematics of the other blocks, simulated by `signoff` in ngspice 45 with the kit's models. Corner names are those of the locked limits: tt is 1.2 V and 27 C, slow is ss at 1.08 V and -20 C with rppd and MIM at wcs, fast is ff at 1.32 V and 85 C at bcs. The model rows compare the Verilog-A model, with its parameters from block simulations at the same corner, against the transistor channel at code 8. The logic rows come from the RTL in Icarus and its co-simulation with the model, and the flow rows from the decoder routed by the stock OpenROAD flow and timed at the kit's slow and fast libraries.
 
-The tables are printed by `python3 doc/results.py` from the values of `signoff run signoff/nicbuf.toml` and `signoff run signoff/crossings.toml`, the runs that `make test` makes. Where a row is judged at several supplies and temperatures (the trimmed corners, held at 1.08 and 1.32 V and at -20 and 85 C), in both ranges, or over 30 mismatch draws, the cell gives the range of values. Mean and 3 sigma rows give mean minus and plus three sigma. A corner that a row leaves out is marked not run. Rows after startup are the project's own.
+The tables are printed by `python3 doc/results.py` from the values of `signoff run signoff/nicbuf.toml` and `signoff run signoff/crossings.toml`, the runs that `make test` makes, here from the CI run of this landing on a clean clone (commit 042903a). Where a row is judged at several supplies and temperatures (the trimmed corners, held at 1.08 and 1.32 V and at -20 and 85 C), in both ranges, or over 30 mismatch draws, the cell gives the range of values. Mean and 3 sigma rows give mean minus and plus three sigma. A corner that a row leaves out is marked not run, and the logic and flow rows are judged once, at tt. Rows after flow_hold are the project's own.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
@@ -31,37 +31,52 @@ The tables are printed by `python3 doc/results.py` from the values of `signoff r
 | f3db_low | 12.35 to 13.65 | 12.98 to 13.26 | 12.97 to 13.27 | 12.7 to 12.95 | MHz |
 | f3db_mid_high | reported (stretch) | 12.35 to 12.61 | 10.16 to 10.4 | 15.35 to 15.63 | MHz |
 | f3db_mid_low | reported (stretch) | 12.42 to 12.7 | 10.17 to 10.44 | 15.52 to 15.79 | MHz |
-| zin | at most 50 | 35.77 | 32.77 | 39.59 | Ohm |
-| im3_high | at least 60 | 89.24 | 88.28 | 89.17 | dB |
-| im3_low | at least 60 | 94.2 | 92.47 | 94.92 | dB |
+| zin | at most 50 | 35.78 | 32.79 | 39.6 | Ohm |
+| im3_high | at least 60 | 89.17 | 88.19 | 89.1 | dB |
+| im3_low | at least 60 | 93.98 | 92.19 | 94.76 | dB |
 | noise | at most 30 | 15.87 | 14.43 | 17.71 | pA/rtHz |
-| offset_high | -20 to 20, mean and 3 sigma | -3.135 to 3.002 | not run | not run | mV |
-| offset_low | -20 to 20, mean and 3 sigma | -3.135 to 2.999 | not run | not run | mV |
+| offset_high | -20 to 20, mean and 3 sigma | -2.857 to 2.819 | not run | not run | mV |
+| offset_low | -20 to 20, mean and 3 sigma | -2.865 to 2.815 | not run | not run | mV |
 | power | at most 16 | 11.41 to 13.22 | not run | not run | mW |
-| im3_high_stretch | at least 70 (stretch) | 89.24 | 88.28 | 89.17 | dB |
-| im3_low_stretch | at least 70 (stretch) | 94.2 | 92.47 | 94.92 | dB |
+| im3_high_stretch | at least 70 (stretch) | 89.17 | 88.19 | 89.1 | dB |
+| im3_low_stretch | at least 70 (stretch) | 93.98 | 92.19 | 94.76 | dB |
 | noise_stretch | at most 20 (stretch) | 15.87 | 14.43 | 17.71 | pA/rtHz |
 | main_tt | 65 to 67 | 66.03 | not run | not run | dBOhm |
 | main | 65 to 67 | 66.03 | 66.78 | 65.22 | dBOhm |
-| pm_cb | at least 45 | 52.1 | 51.96 | 52.68 | deg |
+| pm_cb | at least 45 | 51.68 | 51.44 | 52.33 | deg |
 | pm_ota1 | at least 45 | 61.88 | 59.51 | 63.34 | deg |
 | pm_ota2 | at least 45 | 51.2 | 51.46 | 51.42 | deg |
-| pm_cm1 | at least 45 | 88.13 | 89.35 | 84.52 | deg |
-| pm_cm2 | at least 45 | 64.78 | 65.78 | 64.31 | deg |
+| pm_cm1 | at least 45 | 86.64 | 87.77 | 83.21 | deg |
+| pm_cm2 | at least 45 | 64.83 | 66.52 | 63.61 | deg |
 | pm_dcoc | at least 45 | 90.35 | 90.29 | 90.43 | deg |
 | pm_cmdc | at least 45 | 86.87 | 87.32 | 86.37 | deg |
-| startup | at most 200 | 4.79 to 4.794 | 5.919 to 5.92 | 4.346 | us |
+| startup | at most 200 | 4.783 to 4.812 | 5.919 to 5.92 | 4.346 | us |
+| model_zt | at most 0.5 | 0.0301 | 0.0316 | 0.026 | dB |
+| logic_bench | at most 0 | 0 | not run | not run | count |
+| logic_reset | at most 0 | 0 | not run | not run | count |
+| flow_violations | at most 0 | 0 | not run | not run | count |
+| flow_setup | at least 0 | 17.19 | not run | not run | ns |
+| flow_hold | at least 0 | 0.2338 | not run | not run | ns |
 | headroom | at least 50 | 99.47 | 59.72 | 67.7 | mV |
 | tia_current | at most 1 | 0.2283 | 0.1399 | 0.2692 | % |
-| share_ota1 | at most 0.8, each of 30 draws | 0.5761 to 0.5871 | not run | not run | ratio |
-| share_ota2 | at most 0.8, each of 30 draws | 0.6222 to 0.6698 | not run | not run | ratio |
-| offset_high_extremes | -20 to 20, each of 30 draws | not run | -2.734 to 2.219 | -2.868 to 2.294 | mV |
-| offset_low_extremes | -20 to 20, each of 30 draws | not run | -2.754 to 2.219 | -2.895 to 2.28 | mV |
-| injection_high | -33.3 to 33.3, mean and 3 sigma | -18.99 to 20.66 | -21.31 to 22.17 | -17.42 to 19.95 | % |
-| injection_low | -33.3 to 33.3, mean and 3 sigma | -14.8 to 16.43 | -15.34 to 16.65 | -15.43 to 17.46 | % |
+| share_ota1 | at most 0.8, each of 30 draws | 0.5743 to 0.5894 | not run | not run | ratio |
+| share_ota2 | at most 0.8, each of 30 draws | 0.6323 to 0.6793 | not run | not run | ratio |
+| offset_high_extremes | -20 to 20, each of 30 draws | not run | -2.227 to 1.703 | -2.133 to 1.717 | mV |
+| offset_low_extremes | -20 to 20, each of 30 draws | not run | -2.208 to 1.645 | -2.115 to 1.643 | mV |
+| injection_high | -33.3 to 33.3, mean and 3 sigma | -14.02 to 16.74 | -14.49 to 17.89 | -14.06 to 16.1 | % |
+| injection_low | -33.3 to 33.3, mean and 3 sigma | -8.419 to 9.328 | -8.506 to 9.96 | -9.147 to 9.475 | % |
 | pm_servo | at least 45 | 61.54 | 65.46 | 58.44 | deg |
+| ctrl_netlist | at most 0 | 0 | not run | not run | lines |
+| ctrl_decode | at most 0 | 0 | not run | not run | count |
+| flow_max_cap | at most 0 | 0 | not run | not run | count |
+| flow_max_slew | at most 0 | 0 | not run | not run | count |
+| model_zt_high | 65 to 67 | 66 | 66.75 | 65.2 | dBOhm |
+| model_zt_low | 52 to 54 | 52.97 | 53.77 | 52.14 | dBOhm |
+| model_fhp | at most 20 | 8.12 | 8.486 | 7.623 | kHz |
+| model_noise | at most 30 | 15.76 | 14.27 | 17.69 | pA/rtHz |
+| model_f3db | at most 1 | 0.2 | 0.404 | 0.177 | % |
 
-Power at the fast corner, which the specification does not judge, is 14.5 mW in the high range and 16.8 mW in the low range (`signoff sim signoff/nicbuf.toml power --corner fast`, extracted core).
+Power at the fast corner, which the specification does not judge, is 14.5 mW in the high range and 16.8 mW in the low range (`signoff sim signoff/nicbuf.toml power --corner fast` on commit 042903a, extracted core).
 
 The trim bench sets the code in each range at 1.2 V and 27 C for each process corner and then holds it. It chose code 7 in both ranges at tt, 3 in both at slow, and 12 (high) and 13 (low) at fast. The bank's step is 6.1 % of its code-0 value, so codes 1 to 14 reach mid-code corners of 9.1 to 16.4 MHz. The untrimmed corner at mid-code spans 10.2 to 15.8 MHz over the three corners, supplies and temperatures.
 
@@ -73,18 +88,18 @@ The same channel at the crossings that the specification's ranges allow, from `s
 |---|---|---|---|---|---|---|---|---|
 | zt_high | 65 to 67 | 66.81 | 65.19 | 66.07 | 66.87 | 65.09 | 66.92 | dBOhm |
 | zt_low | 52 to 54 | 53.77 | 52.12 | 53.01 | 53.82 | 52.14 | 53.82 | dBOhm |
-| zin | at most 50 | 29.66 | 42.81 | 45.08 | 46.18 | 32.53 | 40.08 | Ohm |
+| zin | at most 50 | 29.67 | 42.83 | 45.1 | 46.2 | 32.54 | 40.1 | Ohm |
 | noise | at most 30 | 14.52 | 17.63 | 17.11 | 16.73 | 15.28 | 16.6 | pA/rtHz |
-| startup | at most 200 | 5.147 to 5.151 | 3.768 to 3.769 | 4.59 to 4.591 | 5.508 to 5.509 | 4.984 | 5.186 | us |
+| startup | at most 200 | 5.162 to 5.169 | 3.768 to 3.769 | 4.591 | 5.508 to 5.51 | 4.984 | 5.186 | us |
 | f3db_high | 12.5 to 13.5 | not run | not run | not run | not run | 12.87 to 13.14 | 13.19 to 13.45 | MHz |
 | f3db_low | 12.5 to 13.5 | not run | not run | not run | not run | 12.63 to 12.95 | 13.05 to 13.29 | MHz |
 | headroom | at least 50 | 96.65 | 64.37 | 59.74 | 50.82 | 59.96 | 74.17 | mV |
 | tia_current | at most 1 | 0.2531 | 0.1463 | 0.0812 | 0.0162 | 0.124 | 0.3045 | % |
-| pm_cb | at least 45 | 50.43 | 54.14 | 54.7 | 55 | 51.2 | 53.55 | deg |
+| pm_cb | at least 45 | 50 | 53.75 | 54.3 | 54.57 | 50.69 | 53.2 | deg |
 | pm_ota1 | at least 45 | 57.88 | 63.58 | 65.61 | 66.99 | 57.4 | 64.2 | deg |
 | pm_ota2 | at least 45 | 51.49 | 51.87 | 53.11 | 54.56 | 48.68 | 54.09 | deg |
-| pm_cm1 | at least 45 | 89.67 | 84.83 | 86.82 | 88.44 | 84.91 | 89.15 | deg |
-| pm_cm2 | at least 45 | 62.48 | 66.77 | 69.05 | 71.19 | 64.25 | 65.97 | deg |
+| pm_cm1 | at least 45 | 88.3 | 83.33 | 85.27 | 86.88 | 83.2 | 88.03 | deg |
+| pm_cm2 | at least 45 | 62.17 | 66.37 | 69.04 | 71.23 | 65.1 | 65.17 | deg |
 | pm_dcoc | at least 45 | 90.18 | 90.61 | 90.61 | 90.63 | 90.32 | 90.4 | deg |
 | pm_cmdc | at least 45 | 87.08 | 86.59 | 87.03 | 87.4 | 86.83 | 86.93 | deg |
 | pm_servo | at least 45 | 63.35 | 61.17 | 64.96 | 68.37 | 61.69 | 62.36 | deg |
@@ -105,15 +120,7 @@ The design review's findings and the runs that cover them are in [doc/design_rev
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| inp, inn | in | differential current input, the current buffer's input nodes |
-| outp, outn | out | differential output to the ADC, common mode at vdd/2 |
-| vdd, vss | supply | 1.08 to 1.32 V |
-| ibias | in | 10 uA bias current, flowing into the pin |
-| en | in | 1 turns the channel on, 0 powers it down |
-| range | in | 1 selects the high range (66 dBOhm), 0 the low range (53 dBOhm) |
-| trim3 to trim0 | in | corner-trim code, binary, trim3 is the MSB, 8 is mid-code |
+The pins, the operating conditions, the decoder's truth table, the main curves and the trim procedure are in the [datasheet](doc/datasheet.md).
 
 ## Use
 
@@ -126,11 +133,7 @@ make test       # the unit tests, the sizing script, the drawn cells and the who
 
 Other targets: `make layout` draws and extracts the drawn cells under build/, `make model` compiles the Verilog-A model, `make flow` runs the control logic through the OpenROAD flow and `make ctrl` then writes circuits/ctrl.sp from the routed netlist. `make crossings` runs the short benches at the crossings, `make mismatch` the offset bench over 200 mismatch draws at tt, and `make sweeps` the model's IM3 against amplitude and trimmed passband with the channel's own im3 at two amplitudes (all recorded in doc/runs, outside CI). `make datasheet` runs zt and zin at the three corners and draws the datasheet's curves, `make dr8` repeats the two-tone test with both tones 10 dB lower, and `make gmid` rebuilds the gm/ID tables and the switch on-resistance. `python3 -m nicbuf.sizing` prints every device with the reason for its size.
 
-The trim routine takes the -3 dB corner measured at mid-code (8) in each range at 1.2 V and 27 C, and returns the code for each range:
-
-```
-python3 -m nicbuf.trim --high 12.6e6 --low 12.5e6
-```
+The trim routine (`python3 -m nicbuf.trim`) and the procedure around it are described in the datasheet.
 
 ## Layout of the repository
 
