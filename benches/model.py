@@ -11,6 +11,13 @@ from nicbuf.spice import run  # noqa: E402
 OSDI = ROOT / "build" / "model" / "nicbuf.osdi"
 
 
+def side_by_side(figure, unit, behaviour, transistors):
+    """The model's figure and the transistors' beside it, for each range."""
+    for name, _ in model.RANGES:
+        print(f"{figure}_{name}_{unit} = {behaviour[name]:.4f}")
+        print(f"transistor_{figure}_{name}_{unit} = {transistors[name]:.4f}")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -42,18 +49,12 @@ def main():
     error, where = model.worst_difference(behaviour.zt_db, transistors.zt_db)
     print(f"zt_err_db = {error:.4f}")
     print(f"note: the model differs most in the {where} range")
-    for name, _ in model.RANGES:
-        print(f"zt_{name}_db = {behaviour.zt_db[name]:.4f}")
-        print(f"transistor_zt_{name}_db = {transistors.zt_db[name]:.4f}")
-    for name, _ in model.RANGES:
-        print(f"f3db_{name}_mhz = {behaviour.f3db_mhz[name]:.4f}")
-        print(f"transistor_f3db_{name}_mhz = {transistors.f3db_mhz[name]:.4f}")
+    side_by_side("zt", "db", behaviour.zt_db, transistors.zt_db)
+    side_by_side("f3db", "mhz", behaviour.f3db_mhz, transistors.f3db_mhz)
     error, where = model.worst_percent(behaviour.f3db_mhz, transistors.f3db_mhz)
     print(f"f3db_err_pct = {error:.3f}")
     print(f"note: the corners differ most in the {where} range")
-    for name, _ in model.RANGES:
-        print(f"fhp_{name}_khz = {behaviour.fhp_khz[name]:.4f}")
-        print(f"transistor_fhp_{name}_khz = {transistors.fhp_khz[name]:.4f}")
+    side_by_side("fhp", "khz", behaviour.fhp_khz, transistors.fhp_khz)
     print(f"fhp_khz = {measure.worst(behaviour.fhp_khz.values(), 'max'):.4f}")
     print(f"in_pa = {behaviour.in_pa:.4f}")
     print(f"transistor_in_pa = {transistors.in_pa:.4f}")

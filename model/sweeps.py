@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import csv
-import math
 import os
 import subprocess
 import sys
@@ -100,18 +99,9 @@ def passband_control(codes, prefix):
 
 
 def im3_of(folder, name, index, amplitude):
-    """IM3 below one tone, the product fitted with both tones, an offset and a slope over the last window.
-
-    The tones' onset leaves the offset loop recovering for tens of microseconds, a ramp across the
-    window that a plain fft puts into the product's bin about 120 dB below the tones."""
     data = measure.read_wrdata(folder / f"tones_{name}_{index}.dat")
-    time = data["time"].real
-    first, second = model.TONES
-    product_frequency = 2 * first - second
-    stop = time[-1]
-    tones = measure.fit_tones(time, data["vout"].real, (first, second, product_frequency), stop - 1 / model.RESOLUTION, stop)
     transimpedance = float(np.abs(measure.read_wrdata(folder / f"zt3_{name}.dat")["zt"][0]))
-    return measure.im3_below_tone(tones[2], transimpedance, amplitude)
+    return model.im3_of_tones(data["time"].real, data["vout"].real, transimpedance, amplitude)
 
 
 def level_db(path):

@@ -682,10 +682,18 @@ def tones_file(name="high"):
     return "model_tones.dat" if name == "high" else f"model_tones_{name}.dat"
 
 
+def im3_of_tones(time, vout, transimpedance, amplitude):
+    """IM3 below one tone, the product fitted with both tones, an offset and a slope over the last window.
+
+    The tones' onset leaves the offset loop recovering for tens of microseconds, a ramp across the
+    window that a plain fft puts into the product's bin about 120 dB below the tones."""
+    first, second = TONES
+    stop = time[-1]
+    tones = measure.fit_tones(time, vout, (first, second, 2 * first - second), stop - 1 / RESOLUTION, stop)
+    return measure.im3_below_tone(tones[2], transimpedance, amplitude)
+
+
 def im3(folder, zt_db_at_3mhz, amplitude=TONE_AMPS, name="high"):
     """Input-referred IM3 of the model's two-tone run in one range, in dB below one tone."""
     data = measure.read_wrdata(Path(folder) / tones_file(name))
-    time = data["time"].real
-    frequencies, amplitudes = measure.spectrum(time, data["vout"].real, time[-1] - 1 / RESOLUTION, RESOLUTION, 2 ** 13)
-    product = measure.amplitude_at(frequencies, amplitudes, 2 * TONES[0] - TONES[1])
-    return measure.im3_below_tone(product, 10 ** (zt_db_at_3mhz / 20), amplitude)
+    return im3_of_tones(data["time"].real, data["vout"].real, 10 ** (zt_db_at_3mhz / 20), amplitude)

@@ -325,3 +325,21 @@ def test_worst_percent_needs_positive_finite_figures():
         model.worst_percent({"high": 12.5, "low": math.inf}, {"high": 12.5, "low": 12.6})
     with pytest.raises(ModelError):
         model.worst_percent({"high": 12.5}, {"high": 12.5, "low": 12.6})
+
+
+def test_im3_of_tones_reads_the_product_past_a_recovery_ramp():
+    time = np.linspace(0, 2 / model.RESOLUTION, 40001)
+    first, second = model.TONES
+    product = 2 * first - second
+    vout = 1e-3 * np.sin(2 * np.pi * first * time) + 0.5e-3 * np.sin(2 * np.pi * second * time + 1)
+    vout = vout + 2e-8 * np.sin(2 * np.pi * product * time + 0.3) + 1e-4 * (1 - time / 20e-6)
+    expected = 20 * np.log10(50e-6 * 2000 / 2e-8)
+    assert model.im3_of_tones(time, vout, 2000, 50e-6) == pytest.approx(expected, abs=0.05)
+    assert model.im3_of_tones(time, 2 * vout, 2000, 50e-6) == pytest.approx(expected - 6.02, abs=0.05)
+    assert model.im3_of_tones(time, -vout, 2000, 50e-6) == pytest.approx(expected, abs=0.05)
+
+
+def test_im3_of_tones_refuses_a_silent_product():
+    time = np.linspace(0, 2 / model.RESOLUTION, 40001)
+    with pytest.raises(measure.MeasureError):
+        model.im3_of_tones(time, np.zeros_like(time), 2000, 50e-6)

@@ -215,3 +215,5 @@ IM3 in dB below one tone, from bench model and bench im3 (extracted core). The h
 **AC response changed by a cubic in the input branch's current.** Written as a current into g1 cubic in ib, the new term moved the model's corner at code 8 (bench model, tt) from 12.55 to 12.47 MHz in the high range and from 12.60 to 12.39 MHz in the low range, with its coefficient at zero as well. Written with pow(), or on a node of its own fed from ib, it lost the roll-off altogether. The cause, in OpenVAF or in ngspice's OSDI interface, was not found. The term is written on the feedback current through r2 and c1 (nodes g1 and v1), which leaves the AC response exactly as it was, as long as the linear r2 and c1 contribution stays written on its own.
 
 **Block bench of OTA2 lost its operating point.** With the offset loop's degeneration resistor at a tenth of its length (the planted fault dropped_digit_rdeg, tt), the OTA2 block deck fell back to ngspice's transient operating point and the bench stopped. The deck loaded OTA2 with the whole offset-loop cell, whose integrator runs open there. OTA2 is now loaded with that cell's sense divider alone, four rppd units a side as drawn, and the bench completes with and without the fault. With the model's new terms, the fault applied to a copy gave a high-pass corner of 38.5 kHz at tt in both the model and the transistors (bench model), so model_fhp still catches it.
+
+**Two readings of the model's IM3.** The model bench took its IM3 from an FFT of the last window, and make sweeps from a fit of both tones, the product, an offset and a slope. At tt the bench gave 90.40 and 97.39 dB where the sweep gave 90.7 and 98.0, because the offset loop's recovery after the tones' onset is a ramp across the window that the FFT spreads into the product's bin. Both now use the fit (nicbuf.model.im3_of_tones), and the bench gives 90.68 and 98.02 dB at tt.
