@@ -15,7 +15,7 @@ save v(outp) v(outn)
 ac lin 1 3meg 3meg
 let zt = v(outp) - v(outn)
 wrdata im3_high_ac.dat zt
-tran 20p 2.6u 0 20p
+tran 40p 1.2u 0 40p
 let vout = v(outp) - v(outn)
 wrdata im3_high.dat vout
 alterparam high=0
@@ -24,7 +24,7 @@ save v(outp) v(outn)
 ac lin 1 3meg 3meg
 let zt = v(outp) - v(outn)
 wrdata im3_low_ac.dat zt
-tran 20p 2.6u 0 20p
+tran 40p 1.2u 0 40p
 let vout = v(outp) - v(outn)
 wrdata im3_low.dat vout
 .endc

@@ -119,16 +119,6 @@ def tone_amplitude(time, value, frequency, periods, settle=0.0):
     return float(math.hypot(sine, cosine))
 
 
-def spectrum(time, value, start, resolution, points):
-    """{frequency: peak amplitude} of the window of 1/resolution seconds from start, with no window function."""
-    if resolution <= 0 or points < 8:
-        raise MeasureError("a spectrum needs a positive resolution and eight points or more")
-    samples = uniform(time, value, start, start + 1 / resolution, points)
-    amplitudes = np.abs(np.fft.rfft(samples)) / points * 2
-    amplitudes[0] /= 2
-    return np.arange(amplitudes.size) * resolution, amplitudes
-
-
 def fit_tones(time, value, frequencies, start, stop):
     """Peak amplitude of each tone over [start, stop), by a least-squares fit with an offset and a slope.
 
@@ -147,13 +137,6 @@ def fit_tones(time, value, frequencies, start, stop):
         columns += [np.sin(phase), np.cos(phase)]
     solution, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
     return [float(math.hypot(solution[2 + 2 * index], solution[3 + 2 * index])) for index in range(len(frequencies))]
-
-
-def amplitude_at(frequencies, amplitudes, frequency):
-    index = int(round(frequency / frequencies[1]))
-    if index >= len(amplitudes) or abs(frequencies[index] - frequency) > 1e-6 * frequency:
-        raise MeasureError(f"{frequency:g} Hz is not a bin of the spectrum")
-    return float(amplitudes[index])
 
 
 def im3_below_tone(product_volts, transimpedance_ohms, tone_amps):
@@ -296,15 +279,15 @@ def command_tone(path, frequency, current, periods, settle, name):
 
 
 def command_im3(folder, ranges, tone):
-    f1, f2, resolution = 61.5e6, 120e6, 0.5e6
+    # 61.5, 120 and 3 MHz are whole multiples of 1.5 MHz, so the last 667 ns hold whole periods of all three
+    f1, f2, resolution = 61.5e6, 120e6, 1.5e6
     for name in ranges:
         ac = read_wrdata(Path(folder) / f"im3_{name}_ac.dat")
         transimpedance = float(np.abs(ac["zt"][0]))
         data = read_wrdata(Path(folder) / f"im3_{name}.dat")
         time = data["time"].real
         start = time[-1] - 1 / resolution
-        frequencies, amplitudes = spectrum(time, data["vout"].real, start, resolution, 2 ** 14)
-        product = amplitude_at(frequencies, amplitudes, 2 * f1 - f2)
+        product = fit_tones(time, data["vout"].real, [2 * f1 - f2, f1, f2], start, time[-1])[0]
         print(f"im3_{name}_db = {im3_below_tone(product, transimpedance, tone):.3f}")
         print(f"im3_{name}_product_uv = {product * 1e6:.4f}")
 
@@ -346,6 +329,116 @@ def main(argv=None):
         return 1
     return 0
 
+
+
+# range change while running
+
+def tracking_settle(time, value, reference_time, reference, start, stop, band):
+    """Time after start at which value last lies more than band from the reference, over [start, stop), in s."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    reference_time, reference = np.asarray(reference_time, float), np.asarray(reference, float)
+    for moments, samples in ((time, value), (reference_time, reference)):
+        if moments.shape != samples.shape or moments.size < 2 or np.any(np.diff(moments) <= 0):
+            raise MeasureError("time must rise, and match the values in length")
+        if not np.all(np.isfinite(samples)):
+            raise MeasureError("a waveform holds a value that is not finite")
+    if not band > 0 or stop <= start:
+        raise MeasureError("the band must be positive and the window must not be empty")
+    for moments in (time, reference_time):
+        if start < moments[0] or stop > moments[-1] + 1e-15:
+            raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the run, {moments[0]:g} to {moments[-1]:g} s")
+    inside = (time >= start) & (time < stop)
+    error = value[inside] - np.interp(time[inside], reference_time, reference)
+    return settle_time(time[inside], [error], [0.0], [band], start) - start
+
+
+def past_rails(values, supply):
+    """{name: worst excursion beyond vss or the supply, in V}, 0 for a waveform that stays between them."""
+    if not values:
+        raise MeasureError("no waveform to hold to the rails")
+    supply = np.asarray(supply, float)
+    found = {}
+    for name, value in values.items():
+        value = np.asarray(value, float)
+        if value.shape != supply.shape or not np.all(np.isfinite(value)):
+            raise MeasureError(f"{name} does not match the supply or is not finite")
+        found[name] = max(0.0, float(np.max(np.maximum(value - supply, -value))))
+    return found
+
+
+def range_change(toggle, high, low, low_at, high_at, stop, frequency, share=0.01, cm_band=5e-3):
+    """Settling of the differential output and its common mode after each change of range, against runs held in the final range.
+
+    Each run is {name: array} with time, vout and vcm. The toggle run is in the high range until low_at and from high_at,
+    and in the low range between. A direction has settled once the output stays within share of the final amplitude (the
+    held run's tone fitted over the window), and the common mode within cm_band, of the held run until the next change."""
+    for run in (toggle, high, low):
+        missing = [name for name in ("time", "vout", "vcm") if name not in run]
+        if missing:
+            raise MeasureError(f"a run lacks {', '.join(missing)}")
+    if not 0 < low_at < high_at < stop:
+        raise MeasureError("the changes must come in the order low, high, then the end of the run")
+    figures = {}
+    for name, held, start, end in (("low", low, low_at, high_at), ("high", high, high_at, stop)):
+        amplitude = fit_tones(held["time"], held["vout"], [frequency], start, end)[0]
+        if not amplitude > 0:
+            raise MeasureError(f"the run held in the {name} range carries no tone")
+        figures[f"amplitude_{name}_mv"] = amplitude * 1e3
+        figures[f"settle_{name}_ns"] = tracking_settle(toggle["time"], toggle["vout"], held["time"], held["vout"],
+                                                       start, end, share * amplitude) * 1e9
+        figures[f"cm_settle_{name}_ns"] = tracking_settle(toggle["time"], toggle["vcm"], held["time"], held["vcm"],
+                                                          start, end, cm_band) * 1e9
+    figures["settle_ns"] = worst([figures["settle_low_ns"], figures["settle_high_ns"]], "max")
+    figures["cm_settle_ns"] = worst([figures["cm_settle_low_ns"], figures["cm_settle_high_ns"]], "max")
+    return figures
+
+
+def command_range_change(folder, low_at, high_at, stop, frequency):
+    """Figures of benches/range_change.sp: settling each way, nodes past the rails and the switch gates' largest voltage."""
+    folder = Path(folder)
+    toggle = read_wrdata(folder / "range_toggle.dat")
+    runs = {name: read_wrdata(folder / f"range_{name}.dat") for name in ("high", "low")}
+    real = {name: {key: vector.real for key, vector in data.items()} for name, data in (("toggle", toggle), *runs.items())}
+    figures = range_change(real["toggle"], real["high"], real["low"], low_at, high_at, stop, frequency)
+
+    if "supply" not in toggle:
+        raise MeasureError("the toggled run lacks the supply")
+    nodes = {name.removeprefix("node_"): vector.real for name, vector in toggle.items() if name.startswith("node_")}
+    excursions = past_rails(nodes, toggle["supply"].real)
+    gates = {name.removeprefix("gate_"): vector.real for name, vector in toggle.items() if name.startswith("gate_")}
+    if not gates:
+        raise MeasureError("the toggled run holds no switch gate voltages")
+    stress = {name: float(np.max(np.abs(vector))) for name, vector in gates.items()}
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    rail_node = max(excursions, key=excursions.get)
+    print(f"rail_excursion_mv = {excursions[rail_node] * 1e3:.3f}")
+    print(f"note: the node furthest past a rail is {rail_node}")
+    gate = max(stress, key=stress.get)
+    print(f"gate_stress_v = {stress[gate]:.4f}")
+    print(f"note: the largest switch gate voltage is {gate}")
+
+
+_main_without_range_change = main
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] != ["range_change"]:
+        return _main_without_range_change(argv)
+    parser = argparse.ArgumentParser(prog="python3 -m nicbuf.measure range_change")
+    parser.add_argument("folder")
+    parser.add_argument("--low-at", type=float, required=True, help="time of the change to the low range, s")
+    parser.add_argument("--high-at", type=float, required=True, help="time of the change back to the high range, s")
+    parser.add_argument("--stop", type=float, required=True, help="end of the run, s")
+    parser.add_argument("--frequency", type=float, required=True, help="tone, Hz")
+    args = parser.parse_args(argv[1:])
+    try:
+        command_range_change(args.folder, args.low_at, args.high_at, args.stop, args.frequency)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 if __name__ == "__main__":
     sys.exit(main())

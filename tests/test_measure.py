@@ -66,13 +66,28 @@ def test_tone_amplitude_and_its_sign_free_fit():
     assert measure.tone_amplitude(time, value / 2, 1e6, 4) == pytest.approx(10e-3, rel=1e-3)
 
 
-def test_spectrum_finds_a_small_product_beside_large_tones():
-    time, value = sampled([61.5e6, 120e6, 3e6], [30e-3, 20e-3, 100e-6])
-    frequencies, amplitudes = measure.spectrum(time, value, time[-1] - 2e-6, 0.5e6, 2 ** 14)
-    assert measure.amplitude_at(frequencies, amplitudes, 3e6) == pytest.approx(100e-6, rel=0.02)
-    assert measure.amplitude_at(frequencies, amplitudes, 61.5e6) == pytest.approx(30e-3, rel=0.01)
-    with pytest.raises(MeasureError):
-        measure.amplitude_at(frequencies, amplitudes, 3.1e6)
+def write_two_tone(folder, name, product, zt=2000.0, stop=1.2e-6, ramp=0.0):
+    time = np.linspace(0, stop, 30001)
+    value = (0.1 * np.sin(2 * np.pi * 61.5e6 * time) + 0.03 * np.sin(2 * np.pi * 120e6 * time + 1)
+             + product * np.cos(2 * np.pi * 3e6 * time + 0.4) + ramp * time / stop + 1e-3)
+    (folder / f"im3_{name}.dat").write_text("time vout\n" + "\n".join(f"{t:.9e} {v:.9e}" for t, v in zip(time, value)) + "\n")
+    (folder / f"im3_{name}_ac.dat").write_text(f"frequency zt zt\n3e6 {zt} 0\n")
+
+
+def test_im3_command_finds_a_small_product_beside_large_tones(tmp_path, capsys):
+    write_two_tone(tmp_path, "high", 10e-6, ramp=2e-3)
+    write_two_tone(tmp_path, "low", 20e-6, zt=4000.0)
+    assert measure.main(["im3", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["im3_high_db"]) == pytest.approx(20 * math.log10(50e-6 * 2000 / 10e-6), abs=0.01)
+    assert float(printed["im3_low_db"]) == pytest.approx(20 * math.log10(50e-6 * 4000 / 20e-6), abs=0.01)
+    assert float(printed["im3_high_product_uv"]) == pytest.approx(10.0, rel=1e-3)
+
+
+def test_im3_command_fails_on_a_missing_or_short_run(tmp_path):
+    write_two_tone(tmp_path, "high", 10e-6, stop=0.5e-6)
+    assert measure.main(["im3", str(tmp_path), "--ranges", "high"]) == 1
+    assert measure.main(["im3", str(tmp_path), "--ranges", "low"]) == 1
 
 
 def test_im3_below_tone_known_answer_and_direction():
