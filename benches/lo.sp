@@ -21,20 +21,10 @@ rlon sourcen lon 50
 
 xdut lop lon lo0 lo90 lo180 lo270 iref en vdd_lo 0 nicbuf_lo
 
-* two mixer switch gates and 20 ff of wire on each phase
-vchannel x 0 0.35
-xs0a x lo0 x 0 sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
-xs0b x lo0 x 0 sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
-cwire0 lo0 0 20f
-xs90a x lo90 x 0 sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
-xs90b x lo90 x 0 sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
-cwire90 lo90 0 20f
-xs180a x lo180 x 0 sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
-xs180b x lo180 x 0 sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
-cwire180 lo180 0 20f
-xs270a x lo270 x 0 sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
-xs270b x lo270 x 0 sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
-cwire270 lo270 0 20f
+* the mixer as load, its rf and baseband nodes held at the channels' input level
+.include ../circuits/mixer.sp
+vchannel x 0 0.4
+xmixer x x lo0 lo90 lo180 lo270 x x x x 0 nicbuf_mixer
 
 .control
 set wr_singlescale
