@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 SPICEINIT := build/spiceinit
 
-.PHONY: all main test pytest signoff sizing layout model gmid dr8 crossings mismatch datasheet sweeps flow ctrl clean
+.PHONY: all main test pytest signoff sizing layout model gmid dr8 crossings im3-crossings mismatch datasheet sweeps flow ctrl iq-full iip3-full clean
 
 all: main
 
@@ -35,8 +35,23 @@ build/model/nicbuf.osdi: model/nicbuf.va
 	mkdir -p build/model
 	openvaf model/nicbuf.va -o $@
 
+# the channel's configuration runs beside the others, whose longest bench (the front end's
+# conversion transient) would otherwise start only after it; each log is printed whole at the end
+FIRST := signoff/nicbuf.toml
+OTHERS := $(filter signoff/iq.toml,$(CONFIGS)) $(filter-out $(FIRST) signoff/iq.toml,$(CONFIGS))
+
 signoff:
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs
+	@( signoff run $(FIRST) > build/logs/nicbuf.log 2>&1; echo $$? > build/logs/nicbuf.status ) & \
+	for config in $(OTHERS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run $$config did not pass"; status=1; }; \
+	done; exit $$status
 
 $(SPICEINIT)/.spiceinit:
 	mkdir -p $(SPICEINIT)
@@ -72,6 +87,28 @@ crossings: layout
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  echo "== signoff sim signoff/crossings.toml $$bench --corner $$corner"; grep -v '^Not a sign-off' build/crossings/$${corner}_$$bench.txt; \
 	done; done > doc/runs/crossings.txt
+
+# the two-tone test at the six crossings, both ranges, one run a crossing (recorded in doc/runs, outside CI)
+im3-crossings: layout
+	mkdir -p doc/runs build/crossings
+	for corner in $(CROSSINGS); do echo $$corner; done | \
+	  xargs -P 6 -n 1 sh -c 'signoff sim signoff/crossings.toml im3 --corner $$0 --out build/crossings/$$0_im3 > build/crossings/$$0_im3.txt 2>&1; echo "exit $$?" >> build/crossings/$$0_im3.txt'
+	for corner in $(CROSSINGS); do \
+	  echo "== signoff sim signoff/crossings.toml im3 --corner $$corner"; grep -v '^Not a sign-off' build/crossings/$${corner}_im3.txt; \
+	done > doc/runs/im3_crossings.txt
+
+# the whole front end on transistors at tt: a tone 3 MHz above the lo in each range, and the two
+# blockers of the iip3 row with a small tone in the band (recorded in doc/runs, outside CI)
+iq-full: layout
+	mkdir -p doc/runs build/long
+	for high in 1 0; do echo $$high; done | \
+	  xargs -P 2 -n 1 sh -c 'signoff sim benches/long.toml iq_full --corner tt --at high=$$0 --out build/long/iq_full_$$0 > build/long/iq_full_$$0.txt 2>&1; echo "exit $$?" >> build/long/iq_full_$$0.txt'
+	for high in 1 0; do echo "== signoff sim benches/long.toml iq_full --corner tt --at high=$$high"; grep -v '^Not a sign-off' build/long/iq_full_$$high.txt; done > doc/runs/iq_full_tt.txt
+
+iip3-full: layout
+	mkdir -p doc/runs build/long
+	signoff sim benches/long.toml iip3_full --corner tt --out build/long/iip3_full > build/long/iip3_full.txt 2>&1; echo "exit $$?" >> build/long/iip3_full.txt
+	(echo "== signoff sim benches/long.toml iip3_full --corner tt"; grep -v '^Not a sign-off' build/long/iip3_full.txt) > doc/runs/iip3_full_tt.txt
 
 # 200 mismatch draws of the offset bench at tt (recorded in doc/runs, outside CI)
 mismatch: layout

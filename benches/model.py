@@ -25,6 +25,9 @@ def main():
     if not OSDI.exists():
         sys.exit(f"error: {OSDI} is missing; make model builds it from model/nicbuf.va")
 
+    # the two-tone runs take two thirds of the bench and bear on no row, so only --im3 makes them
+    tones = "--im3" in sys.argv[1:]
+
     # block benches
     run(folder, "buffer", model.buffer_deck(header, netlist))
     run(folder, "sweep", model.sweep_deck(header, netlist))
@@ -33,8 +36,9 @@ def main():
     run(folder, "ota1", model.amplifier_deck(header, netlist, "ota1"))
     run(folder, "ota2", model.amplifier_deck(header, netlist, "ota2"))
     run(folder, "dcoc", model.offset_loop_deck(header, netlist))
-    run(folder, "tones", model.tones_deck(header, netlist))
-    parameters = model.parameters(folder)
+    if tones:
+        run(folder, "tones", model.tones_deck(header, netlist))
+    parameters = model.parameters(folder, tones)
     card = folder / "model.inc"
     card.write_text(model.card(parameters))
     for key, value in parameters.items():
@@ -42,7 +46,7 @@ def main():
 
     # transistors and model
     run(folder, "channel", model.channel_deck(header, netlist))
-    run(folder, "model", model.model_deck(header, netlist, OSDI, card))
+    run(folder, "model", model.model_deck(header, netlist, OSDI, card, tones=tones))
     transistors = model.figures(folder, "channel")
     behaviour = model.figures(folder, "model")
 
@@ -58,7 +62,7 @@ def main():
     print(f"fhp_khz = {measure.worst(behaviour.fhp_khz.values(), 'max'):.4f}")
     print(f"in_pa = {behaviour.in_pa:.4f}")
     print(f"transistor_in_pa = {transistors.in_pa:.4f}")
-    for name, _ in model.RANGES:
+    for name, _ in model.RANGES if tones else ():
         frequency, data = model._read(folder, f"model_{name}.dat")
         at_3mhz = measure.value_at(frequency, 20 * model.np.log10(abs(data["zt"])), 3e6)
         print(f"im3_{name}_db = {model.im3(folder, at_3mhz, name=name):.3f}")

@@ -37,8 +37,8 @@ def signoff(arguments, log):
 def model_run(out, corner):
     """The model bench at one corner, which leaves the model's card and the run's header and cells."""
     folder = out / f"model_{corner}"
-    signoff(["model", "--corner", corner, "--out", str(folder)], out / f"model_{corner}.txt")
-    run = folder / "spec" / "model" / corner
+    signoff(["model_im3", "--corner", corner, "--out", str(folder)], out / f"model_{corner}.txt")
+    run = folder / "spec" / "model_im3" / corner
     for name in ("model.inc", "header.spice"):
         if not (run / name).is_file():
             raise SystemExit(f"error: the model bench left no {name} in {run}")
@@ -195,7 +195,7 @@ def main():
 
     arguments.record.mkdir(parents=True, exist_ok=True)
     commands = ["make sweeps, which ran:"]
-    commands += [f"  signoff sim {CONFIG} model --corner {corner}, then the model's decks in build/sweeps/sweeps_{corner}" for corner in CORNERS]
+    commands += [f"  signoff sim {CONFIG} model_im3 --corner {corner}, then the model's decks in build/sweeps/sweeps_{corner}" for corner in CORNERS]
     commands += [f"  signoff sim {CONFIG} im3 --corner {corner} --at tone={a:g}" for corner in CORNERS for a in TRANSISTOR_AMPLITUDES]
     (arguments.record / "sweeps.txt").write_text("\n".join(commands + [""] + lines) + "\n")
     with (arguments.record / "im3_sweep.csv").open("w", newline="") as handle:

@@ -277,14 +277,15 @@ def behaviour(card):
     return re.sub(r"(?m)^(xdut\s+.*\s+)nicbuf\s*$", r"\1nicbuf_behaviour", text)
 
 
-def model_deck(header, netlist, osdi, card, amplitude=TONE_AMPS):
+def model_deck(header, netlist, osdi, card, amplitude=TONE_AMPS, tones=True):
     """The model at code 8: transimpedance in both ranges, noise at 1 MHz and the two tones in both ranges."""
     control = [f"pre_osdi {osdi}"]
     control += both_ranges(lambda name: ["save v(outp) v(outn)", "ac dec 40 100 100meg",
                                                "let zt = v(outp) - v(outn)", f"wrdata model_{name}.dat zt"])
     control += ["alterparam high=1", "reset", *noise("v(outp, outn)", "iin", "model_noise.dat", "lin 3 0.9meg 1.1meg")]
-    control += both_ranges(lambda name: ["save v(outp) v(outn)", f"tran 50p {2 / RESOLUTION} 0 50p",
-                                         "let vout = v(outp) - v(outn)", f"wrdata {tones_file(name)} vout"])
+    if tones:
+        control += both_ranges(lambda name: ["save v(outp) v(outn)", f"tran 50p {2 / RESOLUTION} 0 50p",
+                                             "let vout = v(outp) - v(outn)", f"wrdata {tones_file(name)} vout"])
     first, second = TONES
     elements = [behaviour(card), "iin inn inp dc 0 ac 1",
                 f"itone1 inn inp dc 0 sin(0 {amplitude} {first})", f"itone2 inn inp dc 0 sin(0 {amplitude} {second})"]
@@ -583,7 +584,7 @@ def _pole_parameters(prefix, fit, suffix):
             f"{prefix.replace('a', 'f')}p2{suffix}": min(fit.second_pole_hz, 1e15)}
 
 
-def parameters(folder):
+def parameters(folder, tones=True):
     """Every parameter of the model from the files that the block decks wrote in folder."""
     folder = Path(folder)
     values = {}
@@ -631,7 +632,9 @@ def parameters(folder):
         terms = noise_terms(noise_data["frequency"].real, noise_data["inoise_spectrum"].real)
         values.update({f"en{prefix[1]}": terms.white, f"fn{prefix[1]}": terms.flicker})
 
-    for name, _ in RANGES:
+    # without the first integrator's two-tone run the card keeps the model's own kg1, which moves
+    # only its im3 and leaves the ac response, the noise and the offset loop as they are
+    for name, _ in RANGES if tones else ():
         suffix = "" if name == "high" else "_low"
         transimpedance = complex(measure.read_wrdata(folder / f"tones_{name}_ac.dat")["zt"][0])
         data = measure.read_wrdata(folder / f"tones_{name}.dat")
