@@ -3,44 +3,44 @@
 * trim units
 xnin_tb0 mid_tb0 tb0 vss vss sg13_lv_nmos w=1.000u l=0.130u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; small input, a few fF on the decoder
 xpin_tb0 mid_tb0 tb0 vdd vdd sg13_lv_pmos w=2.000u l=0.130u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice the nmos
-xnout_tb0 tb0_gate mid_tb0 vss vss sg13_lv_nmos w=1.000u l=0.130u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; first stage's size, already faster than 2 ns into st0 and its hold in both banks (0.212 pF with wiring)
-xpout_tb0 tb0_gate mid_tb0 vdd vdd sg13_lv_pmos w=2.000u l=0.130u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; first stage's size, already faster than 2 ns into st0 and its hold in both banks (0.212 pF with wiring)
+xnout_tb0 tb0_gate mid_tb0 vss vss sg13_lv_nmos w=1.000u l=0.130u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; first stage's size, already faster than 2 ns into st0 and its hold in both banks (0.264 pF with wiring)
+xpout_tb0 tb0_gate mid_tb0 vdd vdd sg13_lv_pmos w=2.000u l=0.130u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; first stage's size, already faster than 2 ns into st0 and its hold in both banks (0.264 pF with wiring)
 xnin_tb1 mid_tb1 tb1 vss vss sg13_lv_nmos w=1.000u l=0.130u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; small input, a few fF on the decoder
 xpin_tb1 mid_tb1 tb1 vdd vdd sg13_lv_pmos w=2.000u l=0.130u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice the nmos
-xnout_tb1 tb1_gate mid_tb1 vss vss sg13_lv_nmos w=1.000u l=0.130u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; first stage's size, already faster than 2 ns into st1 and its hold in both banks (0.368 pF with wiring)
-xpout_tb1 tb1_gate mid_tb1 vdd vdd sg13_lv_pmos w=2.000u l=0.130u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; first stage's size, already faster than 2 ns into st1 and its hold in both banks (0.368 pF with wiring)
+xnout_tb1 tb1_gate mid_tb1 vss vss sg13_lv_nmos w=1.000u l=0.130u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; first stage's size, already faster than 2 ns into st1 and its hold in both banks (0.42 pF with wiring)
+xpout_tb1 tb1_gate mid_tb1 vdd vdd sg13_lv_pmos w=2.000u l=0.130u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; first stage's size, already faster than 2 ns into st1 and its hold in both banks (0.42 pF with wiring)
 xnin_tb2 mid_tb2 tb2 vss vss sg13_lv_nmos w=1.000u l=0.130u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; small input, a few fF on the decoder
 xpin_tb2 mid_tb2 tb2 vdd vdd sg13_lv_pmos w=2.000u l=0.130u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice the nmos
-xnout_tb2 tb2_gate mid_tb2 vss vss sg13_lv_nmos w=1.030u l=0.130u ng=1 ad=0.3502p as=0.3502p pd=2.74u ps=2.74u ; fall of 2 ns into st2 and its hold in both banks, 0.664 pF with wiring, at ss, -20 C, 1.08 V
-xpout_tb2 tb2_gate mid_tb2 vdd vdd sg13_lv_pmos w=2.080u l=0.130u ng=1 ad=0.7072p as=0.7072p pd=4.84u ps=4.84u ; rise of 2 ns into st2 and its hold in both banks, 0.664 pF with wiring, at ss, -20 C, 1.08 V
+xnout_tb2 tb2_gate mid_tb2 vss vss sg13_lv_nmos w=1.150u l=0.130u ng=1 ad=0.391p as=0.391p pd=2.98u ps=2.98u ; fall of 2 ns into st2 and its hold in both banks, 0.747 pF with wiring, at ss, -20 C, 1.08 V
+xpout_tb2 tb2_gate mid_tb2 vdd vdd sg13_lv_pmos w=2.340u l=0.130u ng=1 ad=0.7956p as=0.7956p pd=5.36u ps=5.36u ; rise of 2 ns into st2 and its hold in both banks, 0.747 pF with wiring, at ss, -20 C, 1.08 V
 xnin_tb3 mid_tb3 tb3 vss vss sg13_lv_nmos w=1.000u l=0.130u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; small input, a few fF on the decoder
 xpin_tb3 mid_tb3 tb3 vdd vdd sg13_lv_pmos w=2.000u l=0.130u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice the nmos
-xnout_tb3 tb3_gate mid_tb3 vss vss sg13_lv_nmos w=1.960u l=0.130u ng=1 ad=0.6664p as=0.6664p pd=4.6u ps=4.6u ; fall of 2 ns into st3 and its hold in both banks, 1.27 pF with wiring, at ss, -20 C, 1.08 V
-xpout_tb3 tb3_gate mid_tb3 vdd vdd sg13_lv_pmos w=3.970u l=0.130u ng=1 ad=1.35p as=1.35p pd=8.62u ps=8.62u ; rise of 2 ns into st3 and its hold in both banks, 1.27 pF with wiring, at ss, -20 C, 1.08 V
+xnout_tb3 tb3_gate mid_tb3 vss vss sg13_lv_nmos w=2.160u l=0.130u ng=1 ad=0.7344p as=0.7344p pd=5u ps=5u ; fall of 2 ns into st3 and its hold in both banks, 1.4 pF with wiring, at ss, -20 C, 1.08 V
+xpout_tb3 tb3_gate mid_tb3 vdd vdd sg13_lv_pmos w=4.370u l=0.130u ng=1 ad=1.486p as=1.486p pd=9.42u ps=9.42u ; rise of 2 ns into st3 and its hold in both banks, 1.4 pF with wiring, at ss, -20 C, 1.08 V
 
 * low-range unit
 xnin_lob mid_lob lob vss vss sg13_lv_nmos w=1.000u l=0.130u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; small input, a few fF on the decoder
 xpin_lob mid_lob lob vdd vdd sg13_lv_pmos w=2.000u l=0.130u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice the nmos
-xnout_lob lob_gate mid_lob vss vss sg13_lv_nmos w=12.990u l=0.130u ng=3 ad=3.118p as=3.118p pd=18.76u ps=18.76u ; fall of 2 ns into sl and its hold in both banks, 8.41 pF with wiring, at ss, -20 C, 1.08 V
-xpout_lob lob_gate mid_lob vdd vdd sg13_lv_pmos w=26.340u l=0.130u ng=6 ad=5.005p as=6.322p pd=28.62u ps=38u ; rise of 2 ns into sl and its hold in both banks, 8.41 pF with wiring, at ss, -20 C, 1.08 V
+xnout_lob lob_gate mid_lob vss vss sg13_lv_nmos w=13.860u l=0.130u ng=3 ad=3.326p as=3.326p pd=19.92u ps=19.92u ; fall of 2 ns into sl and its hold in both banks, 8.99 pF with wiring, at ss, -20 C, 1.08 V
+xpout_lob lob_gate mid_lob vdd vdd sg13_lv_pmos w=28.140u l=0.130u ng=6 ad=5.347p as=6.754p pd=30.42u ps=40.4u ; rise of 2 ns into sl and its hold in both banks, 8.99 pF with wiring, at ss, -20 C, 1.08 V
 
 * low-range trim units
 xnin_ltb0 mid_ltb0 ltb0 vss vss sg13_lv_nmos w=1.000u l=0.130u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; small input, a few fF on the decoder
 xpin_ltb0 mid_ltb0 ltb0 vdd vdd sg13_lv_pmos w=2.000u l=0.130u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice the nmos
-xnout_ltb0 ltb0_gate mid_ltb0 vss vss sg13_lv_nmos w=1.000u l=0.130u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; first stage's size, already faster than 2 ns into slt0 and its hold in both banks (0.586 pF with wiring)
-xpout_ltb0 ltb0_gate mid_ltb0 vdd vdd sg13_lv_pmos w=2.000u l=0.130u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; first stage's size, already faster than 2 ns into slt0 and its hold in both banks (0.586 pF with wiring)
+xnout_ltb0 ltb0_gate mid_ltb0 vss vss sg13_lv_nmos w=1.010u l=0.130u ng=1 ad=0.3434p as=0.3434p pd=2.7u ps=2.7u ; fall of 2 ns into slt0 and its hold in both banks, 0.654 pF with wiring, at ss, -20 C, 1.08 V
+xpout_ltb0 ltb0_gate mid_ltb0 vdd vdd sg13_lv_pmos w=2.050u l=0.130u ng=1 ad=0.697p as=0.697p pd=4.78u ps=4.78u ; rise of 2 ns into slt0 and its hold in both banks, 0.654 pF with wiring, at ss, -20 C, 1.08 V
 xnin_ltb1 mid_ltb1 ltb1 vss vss sg13_lv_nmos w=1.000u l=0.130u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; small input, a few fF on the decoder
 xpin_ltb1 mid_ltb1 ltb1 vdd vdd sg13_lv_pmos w=2.000u l=0.130u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice the nmos
-xnout_ltb1 ltb1_gate mid_ltb1 vss vss sg13_lv_nmos w=1.700u l=0.130u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u ; fall of 2 ns into slt1 and its hold in both banks, 1.1 pF with wiring, at ss, -20 C, 1.08 V
-xpout_ltb1 ltb1_gate mid_ltb1 vdd vdd sg13_lv_pmos w=3.450u l=0.130u ng=1 ad=1.173p as=1.173p pd=7.58u ps=7.58u ; rise of 2 ns into slt1 and its hold in both banks, 1.1 pF with wiring, at ss, -20 C, 1.08 V
+xnout_ltb1 ltb1_gate mid_ltb1 vss vss sg13_lv_nmos w=1.870u l=0.130u ng=1 ad=0.6358p as=0.6358p pd=4.42u ps=4.42u ; fall of 2 ns into slt1 and its hold in both banks, 1.22 pF with wiring, at ss, -20 C, 1.08 V
+xpout_ltb1 ltb1_gate mid_ltb1 vdd vdd sg13_lv_pmos w=3.800u l=0.130u ng=1 ad=1.292p as=1.292p pd=8.28u ps=8.28u ; rise of 2 ns into slt1 and its hold in both banks, 1.22 pF with wiring, at ss, -20 C, 1.08 V
 xnin_ltb2 mid_ltb2 ltb2 vss vss sg13_lv_nmos w=1.000u l=0.130u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; small input, a few fF on the decoder
 xpin_ltb2 mid_ltb2 ltb2 vdd vdd sg13_lv_pmos w=2.000u l=0.130u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice the nmos
-xnout_ltb2 ltb2_gate mid_ltb2 vss vss sg13_lv_nmos w=3.300u l=0.130u ng=1 ad=1.122p as=1.122p pd=7.28u ps=7.28u ; fall of 2 ns into slt2 and its hold in both banks, 2.14 pF with wiring, at ss, -20 C, 1.08 V
-xpout_ltb2 ltb2_gate mid_ltb2 vdd vdd sg13_lv_pmos w=6.700u l=0.130u ng=2 ad=1.273p as=2.278p pd=7.46u ps=14.76u ; rise of 2 ns into slt2 and its hold in both banks, 2.14 pF with wiring, at ss, -20 C, 1.08 V
+xnout_ltb2 ltb2_gate mid_ltb2 vss vss sg13_lv_nmos w=3.600u l=0.130u ng=1 ad=1.224p as=1.224p pd=7.88u ps=7.88u ; fall of 2 ns into slt2 and its hold in both banks, 2.33 pF with wiring, at ss, -20 C, 1.08 V
+xpout_ltb2 ltb2_gate mid_ltb2 vdd vdd sg13_lv_pmos w=7.300u l=0.130u ng=2 ad=1.387p as=2.482p pd=8.06u ps=15.96u ; rise of 2 ns into slt2 and its hold in both banks, 2.33 pF with wiring, at ss, -20 C, 1.08 V
 xnin_ltb3 mid_ltb3 ltb3 vss vss sg13_lv_nmos w=1.000u l=0.130u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; small input, a few fF on the decoder
 xpin_ltb3 mid_ltb3 ltb3 vdd vdd sg13_lv_pmos w=2.000u l=0.130u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; twice the nmos
-xnout_ltb3 ltb3_gate mid_ltb3 vss vss sg13_lv_nmos w=6.500u l=0.130u ng=2 ad=1.235p as=2.21p pd=7.26u ps=14.36u ; fall of 2 ns into slt3 and its hold in both banks, 4.21 pF with wiring, at ss, -20 C, 1.08 V
-xpout_ltb3 ltb3_gate mid_ltb3 vdd vdd sg13_lv_pmos w=13.170u l=0.130u ng=3 ad=3.161p as=3.161p pd=19u ps=19u ; rise of 2 ns into slt3 and its hold in both banks, 4.21 pF with wiring, at ss, -20 C, 1.08 V
+xnout_ltb3 ltb3_gate mid_ltb3 vss vss sg13_lv_nmos w=7.040u l=0.130u ng=2 ad=1.338p as=2.394p pd=7.8u ps=15.44u ; fall of 2 ns into slt3 and its hold in both banks, 4.56 pF with wiring, at ss, -20 C, 1.08 V
+xpout_ltb3 ltb3_gate mid_ltb3 vdd vdd sg13_lv_pmos w=14.280u l=0.130u ng=3 ad=3.427p as=3.427p pd=20.48u ps=20.48u ; rise of 2 ns into slt3 and its hold in both banks, 4.56 pF with wiring, at ss, -20 C, 1.08 V
 
 .include wires/bankdrive.sp
 .ends nicbuf_bankdrive

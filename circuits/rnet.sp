@@ -26,11 +26,11 @@ xur4n v1n r4n_unit vss rppd w=4.00u l=8.56u b=0 ; unit r/(k-1) less the switch's
 
 * rcm from vdd, switch at the vdd end
 xrcmp vdd vg1p vss rppd w=2.00u l=15.21u b=0 ; rcm = 2 r3 puts vg1 at 2vdd/3, 2000.3 Ohm
-xsrcmp rcmp_unit lob vdd vdd sg13_lv_pmos w=240.000u l=0.130u ng=48 ad=45.6p as=47.1p pd=258.2u ps=268.8u ; 2 % of the 576.9 Ohm unit that divides rcm by k (at most 11.54 Ohm at ss, -20 C, 1.08 V)
-xurcmp rcmp_unit vg1p vss rppd w=4.00u l=8.51u b=0 ; unit r/(k-1) less the switch's typical 8.5 Ohm (568.1 Ohm)
+xsrcmp rcmp_unit lob vdd vdd sg13_lv_pmos w=265.000u l=0.130u ng=53 ad=51.1p as=51.1p pd=290.4u ps=290.4u ; 2 % of the 576.9 Ohm unit that divides rcm by k (at most 11.54 Ohm at ss, 85 C, 1.08 V)
+xurcmp rcmp_unit vg1p vss rppd w=4.00u l=8.53u b=0 ; unit r/(k-1) less the switch's typical 7.7 Ohm (569.4 Ohm)
 xrcmn vdd vg1n vss rppd w=2.00u l=15.21u b=0 ; rcm = 2 r3 puts vg1 at 2vdd/3, 2000.3 Ohm
-xsrcmn rcmn_unit lob vdd vdd sg13_lv_pmos w=240.000u l=0.130u ng=48 ad=45.6p as=47.1p pd=258.2u ps=268.8u ; 2 % of the 576.9 Ohm unit that divides rcm by k (at most 11.54 Ohm at ss, -20 C, 1.08 V)
-xurcmn rcmn_unit vg1n vss rppd w=4.00u l=8.51u b=0 ; unit r/(k-1) less the switch's typical 8.5 Ohm (568.1 Ohm)
+xsrcmn rcmn_unit lob vdd vdd sg13_lv_pmos w=265.000u l=0.130u ng=53 ad=51.1p as=51.1p pd=290.4u ps=290.4u ; 2 % of the 576.9 Ohm unit that divides rcm by k (at most 11.54 Ohm at ss, 85 C, 1.08 V)
+xurcmn rcmn_unit vg1n vss rppd w=4.00u l=8.53u b=0 ; unit r/(k-1) less the switch's typical 7.7 Ohm (569.4 Ohm)
 
 .include wires/rnet.sp
 .ends nicbuf_rnet

@@ -292,45 +292,6 @@ def command_im3(folder, ranges, tone):
         print(f"im3_{name}_product_uv = {product * 1e6:.4f}")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m nicbuf.measure")
-    sub = parser.add_subparsers(dest="what", required=True)
-    sub.add_parser("zt").add_argument("folder")
-    sub.add_parser("zin").add_argument("path")
-    startup = sub.add_parser("startup")
-    startup.add_argument("paths", nargs="+")
-    startup.add_argument("--supply", type=float, required=True)
-    startup.add_argument("--enable-at", type=float, required=True)
-    tone = sub.add_parser("tone")
-    tone.add_argument("path")
-    tone.add_argument("--frequency", type=float, required=True)
-    tone.add_argument("--current", type=float, required=True)
-    tone.add_argument("--periods", type=int, default=4)
-    tone.add_argument("--settle", type=float, default=0.0)
-    tone.add_argument("--name", default="zt_db")
-    im3 = sub.add_parser("im3")
-    im3.add_argument("folder")
-    im3.add_argument("--ranges", nargs="+", default=["high", "low"])
-    im3.add_argument("--tone", type=float, default=50e-6, help="peak current of each tone, A")
-    args = parser.parse_args(argv)
-    try:
-        if args.what == "zt":
-            command_zt(args.folder)
-        elif args.what == "zin":
-            command_zin(args.path)
-        elif args.what == "startup":
-            command_startup(args.paths, args.supply, args.enable_at)
-        elif args.what == "tone":
-            command_tone(args.path, args.frequency, args.current, args.periods, args.settle, args.name)
-        else:
-            command_im3(args.folder, args.ranges, args.tone)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-
 # range change while running
 
 def tracking_settle(time, value, reference_time, reference, start, stop, band):
@@ -413,32 +374,57 @@ def command_range_change(folder, low_at, high_at, stop, frequency):
         print(f"{name} = {value:.4f}")
     rail_node = max(excursions, key=excursions.get)
     print(f"rail_excursion_mv = {excursions[rail_node] * 1e3:.3f}")
-    print(f"note: the node furthest past a rail is {rail_node}")
+    print(f"note: the node furthest past a rail is {rail_node}" if excursions[rail_node] > 0 else "note: no node passes a rail")
     gate = max(stress, key=stress.get)
     print(f"gate_stress_v = {stress[gate]:.4f}")
     print(f"note: the largest switch gate voltage is {gate}")
 
 
-_main_without_range_change = main
-
-
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else list(argv)
-    if argv[:1] != ["range_change"]:
-        return _main_without_range_change(argv)
-    parser = argparse.ArgumentParser(prog="python3 -m nicbuf.measure range_change")
-    parser.add_argument("folder")
-    parser.add_argument("--low-at", type=float, required=True, help="time of the change to the low range, s")
-    parser.add_argument("--high-at", type=float, required=True, help="time of the change back to the high range, s")
-    parser.add_argument("--stop", type=float, required=True, help="end of the run, s")
-    parser.add_argument("--frequency", type=float, required=True, help="tone, Hz")
-    args = parser.parse_args(argv[1:])
+    parser = argparse.ArgumentParser(prog="python3 -m nicbuf.measure")
+    sub = parser.add_subparsers(dest="what", required=True)
+    sub.add_parser("zt").add_argument("folder")
+    sub.add_parser("zin").add_argument("path")
+    startup = sub.add_parser("startup")
+    startup.add_argument("paths", nargs="+")
+    startup.add_argument("--supply", type=float, required=True)
+    startup.add_argument("--enable-at", type=float, required=True)
+    tone = sub.add_parser("tone")
+    tone.add_argument("path")
+    tone.add_argument("--frequency", type=float, required=True)
+    tone.add_argument("--current", type=float, required=True)
+    tone.add_argument("--periods", type=int, default=4)
+    tone.add_argument("--settle", type=float, default=0.0)
+    tone.add_argument("--name", default="zt_db")
+    im3 = sub.add_parser("im3")
+    im3.add_argument("folder")
+    im3.add_argument("--ranges", nargs="+", default=["high", "low"])
+    im3.add_argument("--tone", type=float, default=50e-6, help="peak current of each tone, A")
+    change = sub.add_parser("range_change")
+    change.add_argument("folder")
+    change.add_argument("--low-at", type=float, required=True, help="time of the change to the low range, s")
+    change.add_argument("--high-at", type=float, required=True, help="time of the change back to the high range, s")
+    change.add_argument("--stop", type=float, required=True, help="end of the run, s")
+    change.add_argument("--frequency", type=float, required=True, help="tone, Hz")
+    args = parser.parse_args(argv)
     try:
-        command_range_change(args.folder, args.low_at, args.high_at, args.stop, args.frequency)
+        if args.what == "zt":
+            command_zt(args.folder)
+        elif args.what == "zin":
+            command_zin(args.path)
+        elif args.what == "startup":
+            command_startup(args.paths, args.supply, args.enable_at)
+        elif args.what == "tone":
+            command_tone(args.path, args.frequency, args.current, args.periods, args.settle, args.name)
+        elif args.what == "im3":
+            command_im3(args.folder, args.ranges, args.tone)
+        else:
+            command_range_change(args.folder, args.low_at, args.high_at, args.stop, args.frequency)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -179,8 +179,9 @@ TRIM_STEP = (_REACH_RATIO - 1) / (15 - TRIM_SPARE * (1 + _REACH_RATIO))
 C_BOTTOM = TRIM_REACH[0] * C_TRIMMED / (1 + TRIM_SPARE * TRIM_STEP)
 C_STEP = TRIM_STEP * C_BOTTOM
 # an off switch leaves its drain capacitance to vg in series with its idle unit. per metre of width,
-# fitted to the bank at every code in both ranges at tt with the plate held at vss
-SWITCH_OFF_CAP = 0.145e-15 / 1e-6
+# fitted to the bank at every code in both ranges at tt, with the idle plate held at vg's level, so the
+# junction sits at zero bias (0.145 fF/um with the plate at vss)
+SWITCH_OFF_CAP = 0.201e-15 / 1e-6
 # r2's off range switch puts its junction, at zero bias, across c1 in the high range only, and half of
 # it counts in each bank. the figure is the same fit with the plate tied to out at vg's level
 JUNCTION_ZERO_BIAS = 0.19e-15 / 1e-6
@@ -191,14 +192,21 @@ SWITCH_VDD_SLOW = 25.86 * 100
 SWITCH_VG_TYPICAL = 39.01 * 100
 SWITCH_VDD_TYPICAL = 20.16 * 100
 SWITCH_FINGER = 5e-6
+# a switch at the vdd end conducts worst when hot: the same deck gives 28.59 Ohm at ss, 85 C, 1.08 V
+SWITCH_VDD_HOT = 28.59 * 100
+# vg2 sits at 0.709 V in the low range at slow, 11 mV under 2vdd/3, where the same deck gives 80.93 Ohm.
+# the banks' switches are sized there, since c2's low-range switch hangs on vg2
+SWITCH_VG2_SLOW = 80.93 * 100
 
 
-def switch(name, ohms, at_vdd, reason):
-    """Sized 5 % below its limit, since in the channel the vg nodes sit a little under 2vdd/3 when slow."""
-    width = (SWITCH_VDD_SLOW if at_vdd else SWITCH_VG_SLOW) / (0.95 * ohms) * 1e-6
-    count = math.ceil(width / SWITCH_FINGER)
+def switch(name, ohms, at_vdd, reason, at_vg=SWITCH_VG_SLOW):
+    """Sized 5 % below its limit at the corner where it conducts worst."""
+    ohm_um, corner = at_vg, "ss, -20 C, 1.08 V"
+    if at_vdd:
+        ohm_um, corner = max((SWITCH_VDD_SLOW, corner), (SWITCH_VDD_HOT, "ss, 85 C, 1.08 V"))
+    count = math.ceil(ohm_um / (0.95 * ohms) * 1e-6 / SWITCH_FINGER)
     return fixed(name, "sg13_lv_pmos", count * SWITCH_FINGER, 0.13e-6, count,
-                 f"{reason} (at most {ohms:.2f} Ohm at ss, -20 C, 1.08 V)")
+                 f"{reason} (at most {ohms:.2f} Ohm at {corner})")
 
 
 @block
@@ -208,7 +216,7 @@ def size_rnet():
         unit = ohms / (K - 1)
         parts.append(rppd(name, ohms, 2e-6, f"{name} of the high range" + ", makes up the typical loss" * (name == "r3")))
         parts.append(switch(f"s{name}", 0.02 * unit, at_vdd, f"2 % of the {unit:.1f} Ohm unit that divides {name} by k"))
-        on = 0.95 * 0.02 * unit * (SWITCH_VDD_TYPICAL / SWITCH_VDD_SLOW if at_vdd else SWITCH_VG_TYPICAL / SWITCH_VG_SLOW)
+        on = 0.95 * 0.02 * unit * (SWITCH_VDD_TYPICAL / SWITCH_VDD_HOT if at_vdd else SWITCH_VG_TYPICAL / SWITCH_VG_SLOW)
         parts.append(rppd(f"u{name}", unit - on, 4e-6, f"unit r/(k-1) less the switch's typical {on:.1f} Ohm"))
     return parts
 
@@ -230,15 +238,15 @@ def cbank_design():
         step = C_STEP * 2 ** bit
         unit = step
         for _ in range(30):
-            width = switch("", tau / unit, False, "").width
+            width = switch("", tau / unit, False, "", SWITCH_VG2_SLOW).width
             unit = step + _off(unit, width)
         units.append(cmim(f"ct{bit}", unit, f"trim bit {bit}, steps the bank by {TRIM_STEP:.2%} of its code-0 value with its off switch"))
         low_units.append(cmim(f"clt{bit}", (K - 1) * unit, f"low-range trim bit {bit}, (k-1) times its unit"))
     unit_values = [cmim_value(part.side) for part in units]
     low_values = [cmim_value(part.side) for part in low_units]
-    trim_switches = [switch(f"st{bit}", tau / value, False, "trim bit, same time constant as the low-range switch") for bit, value in enumerate(unit_values)]
-    low_switches = [switch(f"slt{bit}", tau / value, False, "low-range trim bit, same time constant") for bit, value in enumerate(low_values)]
-    range_switch = switch("sl", big, False, "low-range unit, 3 Ohm")
+    trim_switches = [switch(f"st{bit}", tau / value, False, "trim bit, same time constant as the low-range switch", SWITCH_VG2_SLOW) for bit, value in enumerate(unit_values)]
+    low_switches = [switch(f"slt{bit}", tau / value, False, "low-range trim bit, same time constant", SWITCH_VG2_SLOW) for bit, value in enumerate(low_values)]
+    range_switch = switch("sl", big, False, "low-range unit, 3 Ohm", SWITCH_VG2_SLOW)
 
     trim_off = sum(_off(value, part.width) for value, part in zip(unit_values, trim_switches))
     low_trim_off = sum(_off(value, part.width) for value, part in zip(low_values, low_switches))
@@ -258,7 +266,7 @@ def cbank_design():
 
 
 def hold(name, reason):
-    return fixed(name, "sg13_lv_nmos", 0.3e-6, 5e-6, 1, reason)
+    return fixed(name, "sg13_lv_nmos", 0.15e-6, 20e-6, 1, reason)
 
 
 def trim_banks():
@@ -282,7 +290,7 @@ def trim_banks():
 def size_cbank():
     design = cbank_design()
     parts = [design["fixed"], *design["units"], design["range"], *design["low_units"], design["range_switch"]]
-    plate = "holds the idle plate at vss, so that its switch's junction stays reverse-biased"
+    plate = "holds the idle plate at vg's level so that selecting it moves no charge, 1.7 MOhm or more"
     parts.append(hold("hl", plate))
     for bit in range(4):
         parts += [design["trim_switches"][bit], hold(f"ht{bit}", plate), design["low_switches"][bit], hold(f"hlt{bit}", plate)]
@@ -578,7 +586,7 @@ DRIVE_SWING = 0.8 * 1.08
 PMOS_DRIVE = 138e-6 / 1e-6
 NMOS_DRIVE = 280e-6 / 1e-6
 FIRST_STAGE = (1e-6, 2e-6)
-HOLD_AREA = 0.3e-6 * 5e-6
+HOLD_AREA = hold("", "").width * hold("", "").length
 BANK_WIRES = {"tb0": 20e-15, "tb1": 20e-15, "tb2": 20e-15, "tb3": 30e-15, "lob": 60e-15,
               "ltb0": 20e-15, "ltb1": 20e-15, "ltb2": 30e-15, "ltb3": 40e-15}
 RANGE_WIRE = 100e-15
@@ -613,11 +621,33 @@ def size_bankdrive():
     return parts
 
 
+# on a return to the high range the banks' low-range switches open first, and the range network's
+# switches only once the banks' gate charge has left vg1 and vg2 through the low range's resistors
+RANGE_LATE_CAP = 40e-15
+
+
 @block
 def size_rangedrive():
     switches = [part for part in size_rnet() if part.name.startswith("s")]
     width = 2 * sum(part.width for part in switches)
-    return gate_driver("lob", width, 0, RANGE_WIRE, "the eight range switches")
+    nmos, pmos = "sg13_lv_nmos", "sg13_lv_pmos"
+    driver = gate_driver("lob", width, 0, RANGE_WIRE, "the eight range switches")
+    delay = "slow rise into cslow delays the range switches' opening by 5.5 to 9.5 ns over fast, tt and slow"
+    return driver[:2] + [
+        fixed("nearly", nmos, FIRST_STAGE[0], 0.13e-6, 1, "restores lob for the nand"),
+        fixed("pearly", pmos, FIRST_STAGE[1], 0.13e-6, 1, "restores lob for the nand"),
+        fixed("nslow", nmos, FIRST_STAGE[0], 0.13e-6, 1, "pulls slow down at once, so the range switches close with lob"),
+        fixed("pslow", pmos, 0.3e-6, 2e-6, 1, delay),
+        cmim("cslow", RANGE_LATE_CAP, "load of pslow"),
+        fixed("nlate_b", nmos, FIRST_STAGE[0], 0.13e-6, 1, "two inverters restore the slow edge for the nand"),
+        fixed("plate_b", pmos, FIRST_STAGE[1], 0.13e-6, 1, "two inverters restore the slow edge for the nand"),
+        fixed("nlate", nmos, FIRST_STAGE[0], 0.13e-6, 1, "two inverters restore the slow edge for the nand"),
+        fixed("plate", pmos, FIRST_STAGE[1], 0.13e-6, 1, "two inverters restore the slow edge for the nand"),
+        fixed("nnand_early", nmos, 2 * FIRST_STAGE[0], 0.13e-6, 1, "nand of lob and its late copy, stacked pair twice the inverter's nmos"),
+        fixed("nnand_late", nmos, 2 * FIRST_STAGE[0], 0.13e-6, 1, "nand of lob and its late copy, stacked pair twice the inverter's nmos"),
+        fixed("pnand_early", pmos, FIRST_STAGE[1], 0.13e-6, 1, "nand of lob and its late copy"),
+        fixed("pnand_late", pmos, FIRST_STAGE[1], 0.13e-6, 1, "nand of lob and its late copy"),
+    ] + driver[2:]
 
 
 def main():
