@@ -5,11 +5,11 @@ xwip ip vss cparasitic c=5f
 xwin in vss cparasitic c=5f
 xwqp qp vss cparasitic c=5f
 xwqn qn vss cparasitic c=5f
-xwic ic vss cparasitic c=10f
-xwicb icb vss cparasitic c=10f
-xwqc qc vss cparasitic c=10f
-xwqcb qcb vss cparasitic c=10f
-xwlo0b lo0b vss cparasitic c=5f
-xwlo90b lo90b vss cparasitic c=5f
-xwlo180b lo180b vss cparasitic c=5f
-xwlo270b lo270b vss cparasitic c=5f
+xwic ic vss cparasitic c=15f
+xwicb icb vss cparasitic c=15f
+xwqc qc vss cparasitic c=15f
+xwqcb qcb vss cparasitic c=15f
+xwlo0b lo0b vss cparasitic c=10f
+xwlo90b lo90b vss cparasitic c=10f
+xwlo180b lo180b vss cparasitic c=10f
+xwlo270b lo270b vss cparasitic c=10f
