@@ -60,12 +60,8 @@ def main():
         sys.exit(f"error: {OSDI} is missing; make model builds it from model/nicbuf.va")
 
     # the model's parameters from the block decks at this corner, as the model bench takes them
-    blocks = {"buffer": model.buffer_deck, "sweep": model.sweep_deck, "rnet": model.network_deck,
-              "bank": model.bank_deck, "ota1": lambda h, n: model.amplifier_deck(h, n, "ota1"),
-              "ota2": lambda h, n: model.amplifier_deck(h, n, "ota2"), "dcoc": model.offset_loop_deck,
-              "tones": model.tones_deck}
     with ThreadPoolExecutor(max_workers=4) as pool:
-        for job in [pool.submit(simulate, folder, name, deck(header, netlist)) for name, deck in blocks.items()]:
+        for job in [pool.submit(simulate, folder, name, deck) for name, deck in model.block_decks(header, netlist)]:
             job.result()
     card = folder / "model.inc"
     card.write_text(model.card(model.parameters(folder)))

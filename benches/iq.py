@@ -33,7 +33,8 @@ def conversion_deck(header, netlist):
         f".include {ROOT / 'circuits' / 'rf.sp'}",
         "vsupply vdd 0 {vdd}",
         "ibias vdd bias 10u",
-        "ven en_level 0 pwl(0 0 1n 0 1.1n {vdd})",
+        # en is high from the operating point, because the channels' buffers take microseconds to start
+        "ven en_level 0 {vdd}",
         "xen en en_level vdd 0 sg13g2_buf_1",
         "xbias_en bias_en en_level vdd 0 sg13g2_buf_1",
         "xbias_enb bias_enb en_level vdd 0 sg13g2_inv_1",

@@ -29,15 +29,8 @@ def main():
     tones = "--im3" in sys.argv[1:]
 
     # block benches
-    run(folder, "buffer", model.buffer_deck(header, netlist))
-    run(folder, "sweep", model.sweep_deck(header, netlist))
-    run(folder, "rnet", model.network_deck(header, netlist))
-    run(folder, "bank", model.bank_deck(header, netlist))
-    run(folder, "ota1", model.amplifier_deck(header, netlist, "ota1"))
-    run(folder, "ota2", model.amplifier_deck(header, netlist, "ota2"))
-    run(folder, "dcoc", model.offset_loop_deck(header, netlist))
-    if tones:
-        run(folder, "tones", model.tones_deck(header, netlist))
+    for name, deck in model.block_decks(header, netlist, tones):
+        run(folder, name, deck)
     parameters = model.parameters(folder, tones)
     card = folder / "model.inc"
     card.write_text(model.card(parameters))
@@ -48,6 +41,16 @@ def main():
     run(folder, "channel", model.channel_deck(header, netlist))
     run(folder, "model", model.model_deck(header, netlist, OSDI, card, tones=tones))
     transistors = model.figures(folder, "channel")
+    behaviour = model.figures(folder, "model")
+
+    # the virtual grounds' residual admittance changes with frequency, so it is fitted again at the
+    # model's own corner in each range and the model run once more
+    corners = {name: behaviour.f3db_mhz[name] * 1e6 for name, _ in model.RANGES}
+    parameters = model.parameters(folder, tones, corners)
+    card.write_text(model.card(parameters))
+    for key in ("gg1", "cg1", "gg2", "cg2", "gg1_low", "cg1_low", "gg2_low", "cg2_low"):
+        print(f"note: {key} at the model's corner = {parameters[key]:.6g}")
+    run(folder, "model", model.model_deck(header, netlist, OSDI, card, tones=tones))
     behaviour = model.figures(folder, "model")
 
     error, where = model.worst_difference(behaviour.zt_db, transistors.zt_db)

@@ -46,7 +46,7 @@ Review of the plan
      - Each switch is sized at that corner for 2 % of its resistor unit (5 % below, for the vg level
        seen in the channel), and the low-range capacitor units for 3 Ohm. Wells are tied to the vg
        end, rcm's switch sits at vdd.
-     - bench oppoint prints each switch's on-resistance in the low range: at slow r3 5.69 Ohm, r2 5.53, r4 11.54, rcm 10.89, and 2.87 and 3.01 Ohm for the capacitor units of c1 and c2, against budgets of 5.82, 5.77, 11.54, 11.54 and 3 Ohm. c2's unit is 0.3 % over its budget since the bank was re-sized for DR16, and the trimmed corners hold.
+     - bench oppoint prints each switch's on-resistance in the low range. The capacitor units of c1 and c2 are 2.70 and 2.82 Ohm at slow against 3 Ohm, since the banks are sized at vg2's level there, and rcm's switch is at most 10.89 Ohm (ss, 1.08 V, 85 C) against 11.54, since it is sized at its hot corner. r4 is 11.54 Ohm at slow against 11.54.
    * - DR4
      - rcm's current in the low range starved OTA2's output stage, so zt_low fell to 51.9 dBOhm at
        fast.
@@ -178,8 +178,8 @@ Minor points of that review:
 - The idle trim units' plates are held at vss by a small NMOS on each switch's gate.
 - The trim bench fails when ngspice falls back to a transient operating point, as do the stab and
   oppoint benches.
-- rcm's switch is 12.05 Ohm at ss, 1.08 V, 85 C, against its 11.54 Ohm budget. It was not widened,
-  because zt_low holds at that crossing (53.82 dBOhm).
+- rcm's switch was 12.05 Ohm at ss, 1.08 V, 85 C, against its 11.54 Ohm budget. It is now sized
+  at that crossing and reads 10.89 Ohm there (bench oppoint).
 
 Review of the gate drivers, the decoder's flow and the model
 ------------------------------------------------------------
@@ -195,7 +195,11 @@ switch vsg is 0.25 V and no idle plate rises above its vg node; on a range chang
 every node recovers within 0.14 us, the disturbance is common mode and no junction at vg1 is
 forward biased by more than 68 mV; supply coupling into vg1 is common mode (27 uA/V a side at
 1 MHz) because the p and n banks share their gate nets; the drivers draw at most 1.1 uW at ff,
-85 C, 1.32 V.
+85 C, 1.32 V. A committed bench of a range change under a tone later showed what these scratch
+decks had not: the output took 240 ns at tt and 442 ns at slow to settle within 1 % and idle
+plates passed vss by 0.31 to 0.34 V. The plates are now held at vg and the range switches open
+after the banks' (doc/notes.md), and bench range_change holds settling, common mode, rails and
+gate voltages as rows at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +231,83 @@ forward biased by more than 68 mV; supply coupling into vg1 is common mode (27 u
      - minor
      - The model takes the low-range trim units from ltb3 to ltb0.
      - bench logic, whose co-simulation drives the model's ltb pins from the RTL.
+
+Review of the front end
+-----------------------
+
+The plan of the I/Q front end (doc/frontend.md) was reviewed before any of its circuits by a
+reviewer who got only the specification and that plan. The reviewer worked its cases in scratch
+ngspice decks with the kit's models (single devices, a stand-in LO chain, the Gm stage's DC and
+two-tone response) and by hand, and found FE1 to FE9. Each fix below is in the plan as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+   * - FE1
+     - CMOS AND gates and inverters cannot make 25 % phases at 2.6 GHz at ss, 1.08 V, -20 C (FO4
+       of 90 ps against a 96 ps phase, no phase formed in the reviewer's deck), and at tt a
+       fan-out-2 chain gave 23.1 % and 18.0 % with peaks of 1.13 and 1.01 V.
+     - blocks lo duty, gain, phase error
+     - Each phase is a NAND of two adjacent converted divider outputs followed by an output inverter sized for the 96 um switches, and the rise of each phase and the fall of the next come from complementary edges of the same CML pair. The slow corner is still open: the converters have a gain of about 1 at 2.6 GHz there.
+     - bench lo into the mixer itself: duty 24.94 % for every phase and a phase error of 0.002 degrees at tt, 24.86 % at fast; at slow no phase forms (signoff/pending).
+   * - FE2
+     - The gain budget did not add up: the planned bias gives G = 59 mS a side and an output share
+       of 0.73, which is 25.8 dB at tt, 3.7 dB short of the row.
+     - blocks gain
+     - The Gm stage runs at 4.75 mA a side with gm_n R1 of 0.25 and larger coupling capacitors, the switches are 96 um, and 4 pF across each channel's inputs catch the commutated products that the buffers' input leaves near the LO.
+     - bench iq: IQ_GAIN_HIGH dB (high range) and IQ_GAIN_LOW dB (low range) at tt.
+   * - FE3
+     - A 40 um switch's on-resistance rises steeply with the buffers' input level x: 35 Ohm at
+       x = 0.35 V at tt, 81 Ohm at ss, 1.08 V, -20 C and 235 Ohm at x = 0.45 V there.
+     - blocks gain and IIP3 at ss
+     - The switches are sized at the channel's x of 0.396 V at tt (18 Ohm each). Their resistance at ss is not yet worked.
+     - bench iq at tt; slow and fast of the front end are listed in signoff/pending.
+   * - FE4
+     - The channel's own IM3 (85 to 90 dB below a 50 uA tone) refers to an intercept of about 0
+       to +6 dBm at the front end's input, because the +13 dBm row puts 0.6 to 1 mA a tone into
+       each channel, 12 to 20 times what the channel was verified at.
+     - blocks IIP3
+     - None in this stage. The IIP3 row is listed unmet with its figure, and the Gm stage's own intercept of +16.6 dBm (into a resistive stand-in for the mixer, scratch run) shows that the channels set it.
+     - bench iip3 on the model: IIP3_FIGURE dBm at tt. make iip3-full runs the whole front end on transistors outside CI.
+   * - FE5
+     - Under the 120 MHz blocker at the row's level the RF node swings 73 mV at tt and 110 to
+       170 mV at ss, comparable to the switches' overdrive there.
+     - margin, IIP3 at ss
+     - None in this stage.
+     - not run; part of the slow corner's work in signoff/pending.
+   * - FE6
+     - With the LO running ngspice takes 1.74 ps steps and 12 us a device a step, so 500 ns of the
+       whole front end take about 50 minutes and a two-tone run about 82.
+     - blocks CI's time
+     - CI takes the conversion from a transient of the Gm stage, LO generator, mixer and the two channels' buffers (the biquads' transimpedance from an AC run), the noise figure from .noise, and IIP3 from the model. The whole front end on transistors runs as make iq-full and make iip3-full.
+     - CI's own time, recorded in the closing note; doc/runs/iq_full_tt.txt.
+   * - FE7
+     - I and Q toggle on opposite input edges, so the phase error follows the 5.2 GHz input's duty:
+       1 % of duty error gives 1.8 degrees against the 1 degree row.
+     - margin, phase error
+     - None in this stage. The benches drive the LO input at 50 % duty.
+     - bench iq: phase error IQ_PHASE degrees at tt without mismatch. No mismatch run of the front end has been made.
+   * - FE8
+     - The power sums were wrong and the LO generator's current low: the switch gates alone take
+       2.1 mW at 1.2 V.
+     - minor
+     - The sums are corrected in doc/frontend.md. The LO generator takes 11.1 mW into the 96 um switches and the Gm stage 11.4 mW, so the power row is listed unmet.
+     - bench power: IQ_POWER mW at tt.
+   * - FE9
+     - A CML clock pair fed from a self-biased CMOS buffer has no tail headroom at ss, 1.08 V,
+       -20 C, and a static clock offset can hold a divider latched.
+     - margin, lo start-up
+     - The clock pairs are AC-coupled through 50 fF to their own replica bias (vbclk), which an NMOS follower holds near its level while en is low.
+     - bench lo with the input running before en: 7.8 ns at tt. Scratch runs of the same bench: input starting 5 ns after en, 10.3 ns; input stopped, every phase low after 8 ns and no latch.
+
+Found sound by the same review: the mixer's current conversion of sqrt(2)/pi, the 1.5 MHz
+coherent window of the two-tone test, the Gm stage's headroom at 1.08 and 1.2 V, and the kit's
+device figures (fT, gate capacitance per um) that the plan used. Not worked by the review: the
+noise figure, the charge that moves between the channels through the RF node, any real divider
+design, and the ff corner.

@@ -44,10 +44,19 @@ SOURCES = {
     "flow": "routed netlist",
 }
 CHANNEL = "extracted core, other blocks schematic"
+FRONT_END = {
+    "iq": "gm stage, lo generator, mixer and buffers on transistors, biquads from an ac run",
+    "nf": "estimate from .noise, mixer time-averaged",
+    "iip3": "model: gm stage on transistors, ideal mixer, channels' Verilog-A model",
+    "power": "whole front end on transistors",
+    "lo": "lo generator schematic into the mixer",
+}
 
 
-def source(spec):
+def source(spec, config="signoff/nicbuf.toml"):
     bench = spec["figure"].split(".")[0]
+    if Path(config).stem == "iq":
+        return FRONT_END.get(bench, CHANNEL), bench
     return SOURCES.get(bench, CHANNEL), bench
 
 
@@ -71,7 +80,7 @@ def table(config, corners, datasheet=False):
             continue
         cells = [cell(found[name].get(corner, [])) for corner in corners] + [spec.get("unit", "")]
         if datasheet:
-            cells += list(source(spec))
+            cells += list(source(spec, config))
         lines.append(f"| {name} | {limit(spec)} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 

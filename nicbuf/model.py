@@ -249,6 +249,15 @@ def sweep_deck(header, netlist, span=100e-6):
 
 # the channel on transistors and the model in its place
 
+def block_decks(header, netlist, tones=True):
+    """(name, deck) of every block run that the model's parameters come from."""
+    decks = [("buffer", buffer_deck(header, netlist)), ("sweep", sweep_deck(header, netlist)),
+             ("rnet", network_deck(header, netlist)), ("bank", bank_deck(header, netlist)),
+             ("ota1", amplifier_deck(header, netlist, "ota1")), ("ota2", amplifier_deck(header, netlist, "ota2")),
+             ("dcoc", offset_loop_deck(header, netlist))]
+    return decks + [("tones", tones_deck(header, netlist))] * tones
+
+
 def channel_deck(header, netlist):
     """The transistor channel at code 8: transimpedance in both ranges, and noise at 1 MHz in the high range."""
     control = both_ranges(lambda name: ["save v(outp) v(outn)", "ac dec 40 100 100meg",
@@ -584,8 +593,11 @@ def _pole_parameters(prefix, fit, suffix):
             f"{prefix.replace('a', 'f')}p2{suffix}": min(fit.second_pole_hz, 1e15)}
 
 
-def parameters(folder, tones=True):
-    """Every parameter of the model from the files that the block decks wrote in folder."""
+def parameters(folder, tones=True, corners=None):
+    """Every parameter of the model from the files that the block decks wrote in folder.
+
+    corners ({range: Hz}) places the fit of each virtual ground's residual admittance, 12.6 MHz
+    unless given."""
     folder = Path(folder)
     values = {}
 
@@ -624,7 +636,7 @@ def parameters(folder, tones=True):
             # the virtual ground's switches, wiring, input pair and the buffer's output, which the
             # finite gain near the corner turns into less damping
             residual = data["y"] - modelled_admittance(values, which, frequency, data["gain"], name == "low")
-            fit = shunt(frequency, residual)
+            fit = shunt(frequency, residual, *([corners[name]] if corners else []))
             node = f"g{prefix[1]}"
             values.update({f"g{node}{suffix}": fit.conductance, f"c{node}{suffix}": fit.capacitance})
         # the drive is half the differential input, so its input-referred noise is the half circuit's

@@ -100,6 +100,12 @@ Each design failure met while building nicbuf, with its cause and fix. The block
 
 **Low range drifts with OTA1.** At a held code the low range moved 3.8 % over supply and temperature against 2.4 % in the high range (scratch runs at ss with bcs passives, code 8). From -20 to 85 C at 1.08 V it fell 2.6 %, and only 0.8 % with OTA1's devices kept at -20 C (trise). From 1.08 to 1.32 V at -20 C it rose 1.15 %, and fell 0.9 % with OTA1 alone on a fixed 1.2 V supply. Keeping OTA2, the range network or the bank at -20 C instead moved the temperature term by 0.5 % or less, OTA2 on a fixed supply moved the supply term by 0.07 %, and range switches four times wider (with the previous bank) left the temperature term unchanged. In the low range OTA1's 0.7 mA output stage drives r2/k and r4/k (about 150 Ohm a side) and k c1, and with its gm of about 9.5 mS its gain into that load is near one, so the loop gain at f0 follows that gm with supply and temperature. A scratch copy with OTA1's output devices doubled cut the low range's span from 3.8 % to 2.4 % at the same point. circuits/ota1.sp is not changed here, so the drift stays, and the trimmed corners still hold at every corner and crossing run (bench trim).
 
+**Range change upset nodes through the idle plates.** On a range change with a 30 uA tone at 5 MHz (bench range_change, code 8), the output took 240 ns at tt and 442 ns at slow to come within 1 % of a run held in the high range, and idle plates went 0.31 to 0.34 V below vss at tt and fast. Selecting a unit moved its plate from vss to vg, about 20 pC for the low-range unit, which pulled vg1 and vg2 down by about 0.35 V. Dropping it left the plate at vg while the 0.3 by 5 um hold drained it over microseconds, so the high range's corner drifted back. With the plates floating, the fast corner settled in 61 ns. Each idle plate is now held at vg by a 0.15 by 20 um NMOS on its switch's gate, 1.7 MOhm at ff and 85 C and 200 MOhm at ss and -20 C. A 0.3 by 5 um hold to vg put 30 uS across the bank at fast and took 0.27 dB off zt_high at tt. The off switch's capacitance with the plate at zero bias fits 0.201 fF/um at tt, against 0.145 with the plate at vss, and cfix fell from 5.15 to 4.753 pF. zt_high is about 0.07 dB lower in the high range than before, and at ss with bcs passives it is 65.05 dBOhm (bench zt, crossing ss_bcs_cold), the thinnest margin of the channel.
+
+**Range switches opening with the banks'.** With the plates held at vg, vg2 still reached 1.45 V at fast on the return to the high range. The off gates of the banks and the range network couple through their wells into vg1 and vg2, which in the high range only r4 and rcm, r3 and r2 discharge. Timing OTA2's and the offset loop's lo and lob from the range driver changed nothing. The range driver now opens its switches 5.5 to 9.5 ns after lob rises, through a weak PMOS into 40 fF and a NAND, and closes them with lob. The banks' gate charge then leaves through the low range's resistors, vg2 peaks at 1.31 V and no node passes a rail by more than 11 mV.
+
+**Switch budgets.** c2's low-range switch read 3.01 Ohm at slow because vg2 sits at 0.709 V there, 11 mV under the 2vdd/3 the bank was sized at, where the switch deck gives 80.93 against 75.85 Ohm x 100 um. rcm's switch read 12.05 Ohm at ss, 1.08 V, 85 C, because a switch at the vdd end conducts worst when hot (28.59 against 25.86 Ohm x 100 um). The banks are now sized at vg2's level and rcm at the hot corner, which gives 2.82 and 10.89 Ohm at their worst corners (bench oppoint).
+
 ## Whole channel
 
 **Operating point lost in the low range at slow.** ngspice's Newton iteration failed there, gmin and source stepping failed too, and the transient fallback stopped before the level shift's 14.6 us time constant had settled. The state it returned had mcg's gate at 1.03 V, 50 mV below vdd, and the zt bench read 0.72 dB of buffer loss instead of 0.08 dB while still inside the limits. With `itl1=1000` the operating point converges directly, and signoff's option line carries it for every bench.
@@ -107,6 +113,10 @@ Each design failure met while building nicbuf, with its cause and fix. The block
 **Operating point lost again under tight tolerances.** With reltol 1e-5 for the two-tone test, the operating point at slow fell back to ngspice's transient method in both ranges. reltol stays at 1e-4 and only vntol is tightened to 0.1 uV, below the 1 uV product of the low range. At tt the high range's product was 5.761 uV at reltol 1e-5 and 5.762 uV with the settings kept, from make dr8 run once at each setting (doc/runs holds the second).
 
 **zin read between grid points.** The zin bench took the worst of the sweep's own points between 1 and 150 MHz. zin rises steeply there, and when the sweep was extended to 300 MHz for the datasheet the last point below 150 MHz moved from 149.9 to 141.8 MHz, and the figure fell from 35.77 to 33.85 Ohm at tt with nothing else changed. The band's edges are now interpolated in log frequency and judged too, which gives 35.78 Ohm on either grid.
+
+**Two-tone run longer than its window needs.** The im3 bench ran 2.6 us at 20 ps steps and took the product from an FFT of the last 2 us, 31 minutes a corner with the decoder and the drivers in the channel. 61.5, 120 and 3 MHz are all multiples of 1.5 MHz, so 667 ns hold whole periods of the three. A run of 1.2 us at 40 ps steps with the product fitted over its last 667 ns gave 89.30 and 94.14 dB at tt against 89.17 and 93.98 from the long run, and 20 ps steps moved the high range's product by 0.13 % (scratch runs). The bench takes about 7 minutes a corner.
+
+**Model bench spending its time on two-tone runs.** The first integrator's two-tone block run and the model's own two-tone runs took 6.5 of the model bench's 9 minutes a corner and bear on none of its rows, and the planted fault aimed at model_fhp reran them at every corner. They now run only in the bench model_im3, which make sweeps uses. Without them the card keeps the model's own kg1, which bears only on the model's IM3.
 
 ## Layout
 
@@ -217,3 +227,31 @@ IM3 in dB below one tone, from bench model and bench im3 (extracted core). The h
 **Block bench of OTA2 lost its operating point.** With the offset loop's degeneration resistor at a tenth of its length (the planted fault dropped_digit_rdeg, tt), the OTA2 block deck fell back to ngspice's transient operating point and the bench stopped. The deck loaded OTA2 with the whole offset-loop cell, whose integrator runs open there. OTA2 is now loaded with that cell's sense divider alone, four rppd units a side as drawn, and the bench completes with and without the fault. With the model's new terms, the fault applied to a copy gave a high-pass corner of 38.5 kHz at tt in both the model and the transistors (bench model), so model_fhp still catches it.
 
 **Two readings of the model's IM3.** The model bench took its IM3 from an FFT of the last window, and make sweeps from a fit of both tones, the product, an offset and a slope. At tt the bench gave 90.40 and 97.39 dB where the sweep gave 90.7 and 98.0, because the offset loop's recovery after the tones' onset is a ramp across the window that the FFT spreads into the product's bin. Both now use the fit (nicbuf.model.im3_of_tones), and the bench gives 90.68 and 98.02 dB at tt.
+
+## Front end
+
+**gm/ID tables with the intrinsic gate charge only.** The operating point's cgg of PSP reads 3.7 fF for a 10 um, 0.13 um NMOS at gm/ID 10 where an AC run of the gate current gives 16.1 fF, so an fT from the tables read about 105 GHz instead of 24 GHz. gmid/gmid.sp now takes cgg from a 1 MHz AC run at every bias point, and a test compares the tables' fT at gm/ID 10 with |h21| of an AC run of one device of each type.
+
+**Conversion 3.3 dB below the averaged-mixer estimate.** The first Gm stage had 4.6 mA a side, gm_n R1 of 0.3, 6 and 10 pF input capacitors, a 6 pF output capacitor and 64 um switches. A Gm-alone AC run into 31 Ohm predicted 14.4 mS, but a transient of the Gm stage, the mixer and both channels' buffers gave 9.88 mS (25.9 dB) at 11.1 mW (scratch run, tt). The buffer's input rises to 100 to 280 Ohm differential near the LO and its harmonics, with a peak at 1.6 GHz, so the commutated products find no low impedance there. In quick runs at a 30 MHz offset, 5 ps LO edges gained 6 %, 96 um switches 4.5 % and 2 pF across each channel 27 %. The mixer now has 4 pF across each channel and 96 um switches, the Gm stage larger coupling capacitors and gm_n R1 of 0.25, and the same bench gave 16.06 mS (30.1 dB) at 11.39 mW.
+
+**Current of the review's estimate short.** The review asked for 3.5 to 4 mA a side with the share at the Gm output held at 0.73. In scratch AC sweeps into 31 Ohm the current delivered grew only about as the square root of the supply current, because the output capacitance and the drain-to-gate coupling grow with width: 58, 64 and 70 mS at 7.5, 9.25 and 11.3 mA in all. The stage runs at 4.75 mA a side.
+
+**Output conductance from the source, not the devices.** With the 50 Ohm source the Gm stage's drains showed 32.5 mS and 1.74 pF differential, and with the pins held 9.9 mS and 0.96 pF (scratch AC, tt). The drain couples through Cgd into gates that the 50 Ohm source does not hold. Cross-coupled neutralizing capacitors took the conductance to 0.2 mS but cut the current into 31 Ohm by 15 %, so none are used.
+
+**Gm mirror ratio off by a third.** The 1.55 um reference, sized as a slice at the NMOS width ratio of 351, ran the halves at 4.6 mA instead of 3.5 mA in the first AC run, because of the narrow device's higher threshold. The ratio is taken as the simulated 475.
+
+**Baseband capacitors against the buffer's loop.** The 4 pF across each channel's inputs that the conversion needs sits where the channel's stability bench has the Norton source's 0.3 pF. The channel's stab bench with 1.3, 2.3 and 4.3 pF there gave pm_cb of 42.2, 36.8 and 31.0 degrees at tt (scratch copies of the bench), against 51.7 degrees with 0.3 pF. The capacitor stays, so that the conversion row holds, and the buffer's loop with the mixer as its source is an open point of the front end.
+
+**LO converter chain without swing.** In the first LO generator the 25 % phases came from NOR drivers whose series PMOS were 40 um each, fed by a 1/2 um converter and two inverters. The NOR inputs only reached 0.6 to 1.22 V and no phase appeared (scratch runs at tt). The converter, AC-coupled to a 0.39 V CML swing at 2.6 GHz, had a gain of about 1.5, and the last inverter could not drive about 150 fF. Each phase is now a NAND with an output inverter, fed by a larger converter chain at fan-outs of 1.3 to 2.5.
+
+**NAND pull-up too weak.** With 6 um NAND PMOS the phases ran at 48 % duty and overlapped by 90 ps, because the fall trigger had to charge the output inverter's gate and took about 100 ps. Wider NAND PMOS gave 23 to 29 %, and the output PMOS trims the duty (scratch runs at tt).
+
+**Converter bias settling slowly.** Biasing the converters from one replica inverter through 10 kOhm left the duty drifting from 11 % to 29 % over 5 ns, because the replica's node settled with a time constant of about 1.2 ns after the divider's common mode fell at enable. A 3 kOhm bias resistor loaded the CML outputs through the coupling capacitors and halved their swing. Each converter now biases itself through 20 kOhm from its own output, behind a shared header, and the duty settles within a period once the divider runs.
+
+**Clock bias slow to start.** vbclk, charging 130 fF of coupling capacitance from a 40 uA replica, took about 8 ns after en. An NMOS follower, on while en is low, now holds it near its working level, the replica current doubled to 80 uA and the clock bias resistors dropped to 3 kOhm, so vbclk settles within about 1 ns.
+
+**Phases too slow for the larger mixer.** The LO drivers were first sized for two 40 um switches (about 140 fF a phase). Into the 96 um mixer (about 0.32 pF) the phases peaked at 0.96 V with a duty of 20.8 %, and bench lo reported that they never settle. The output inverter is now 24/36.8 um, the NAND 18/20 um and the last converter stage 10/20 um, which gives 24.94 % at tt and 24.86 % at fast (bench lo). The NAND stack moves the duty by about 1 % a micron and the output PMOS by 0.2 % a micron. Smaller drivers near 9.6 mW also reached 24 to 25 %, but their phases peaked at 1.10 V, and the drivers are sized for a peak of at least 1.14 V so that the switches keep their overdrive.
+
+**No LO phases at slow.** At ss, 1.08 V, -20 C the converters' gain at 2.6 GHz is about 1, the NAND inputs stay between 0.15 and 0.8 V, and no phase forms (bench lo, slow). This is open.
+
+**Every LO phase high while the divider waits.** From 0.45 ns after en until the divider toggles, every converter output rests high, so all four phases and every mixer switch are on together for 5.8 ns (bench lo, tt). The divider's latches sit balanced until the simulator's own asymmetry grows, so the 7.8 ns start-up is set by numerical noise rather than by the circuit. This is open.
