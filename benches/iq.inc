@@ -40,9 +40,9 @@ vblock2n rf_secondn 0 dc 0 sin(0 {-tone/2} {flo+120meg})
 rrfp rf_sourcep rfp 50
 rrfn rf_sourcen rfn 50
 
-* lo at twice the carrier, 50 ohm a side, 30 ps edges
-vlop lo_sourcep 0 pulse(0 0.6 0 30p 30p {0.5/(2*flo)-30p} {1/(2*flo)})
-vlon lo_sourcen 0 pulse(0.6 0 0 30p 30p {0.5/(2*flo)-30p} {1/(2*flo)})
+* lo at twice the carrier, 0.6 V peak to peak a side from 50 ohm
+vlop lo_sourcep 0 dc 0 sin(0 0.3 {2*flo})
+vlon lo_sourcen 0 dc 0 sin(0 -0.3 {2*flo})
 rlop lo_sourcep lop 50
 rlon lo_sourcen lon 50
 

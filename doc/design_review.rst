@@ -261,7 +261,7 @@ two-tone response) and by hand, and found FE1 to FE9. Each fix below is in the p
        of 0.73, which is 25.8 dB at tt, 3.7 dB short of the row.
      - blocks gain
      - The Gm stage runs at 4.75 mA a side with gm_n R1 of 0.25 and larger coupling capacitors, the switches are 96 um, and 4 pF across each channel's inputs catch the commutated products that the buffers' input leaves near the LO.
-     - bench iq: IQ_GAIN_HIGH dB (high range) and IQ_GAIN_LOW dB (low range) at tt.
+     - bench iq: 27.52 dB (high range) and 14.55 dB (low range) at tt with the LO generator, short of the rows by 2 dB and listed in signoff/pending. With ideal 25 ps LO edges the same Gm stage and mixer gave 30.1 dB (scratch block run).
    * - FE3
      - A 40 um switch's on-resistance rises steeply with the buffers' input level x: 35 Ohm at
        x = 0.35 V at tt, 81 Ohm at ss, 1.08 V, -20 C and 235 Ohm at x = 0.45 V there.
@@ -274,7 +274,7 @@ two-tone response) and by hand, and found FE1 to FE9. Each fix below is in the p
        each channel, 12 to 20 times what the channel was verified at.
      - blocks IIP3
      - None in this stage. The IIP3 row is listed unmet with its figure, and the Gm stage's own intercept of +16.6 dBm (into a resistive stand-in for the mixer, scratch run) shows that the channels set it.
-     - bench iip3 on the model: IIP3_FIGURE dBm at tt. make iip3-full runs the whole front end on transistors outside CI.
+     - bench iip3 on the model: +3.9 dBm at tt. make iip3-full runs the whole front end on transistors outside CI.
    * - FE5
      - Under the 120 MHz blocker at the row's level the RF node swings 73 mV at tt and 110 to
        170 mV at ss, comparable to the switches' overdrive there.
@@ -292,13 +292,13 @@ two-tone response) and by hand, and found FE1 to FE9. Each fix below is in the p
        1 % of duty error gives 1.8 degrees against the 1 degree row.
      - margin, phase error
      - None in this stage. The benches drive the LO input at 50 % duty.
-     - bench iq: phase error IQ_PHASE degrees at tt without mismatch. No mismatch run of the front end has been made.
+     - bench iq: phase error 0.0003 degrees and gain imbalance 0.0004 dB at tt without mismatch. No mismatch run of the front end has been made.
    * - FE8
      - The power sums were wrong and the LO generator's current low: the switch gates alone take
        2.1 mW at 1.2 V.
      - minor
      - The sums are corrected in doc/frontend.md. The LO generator takes 11.1 mW into the 96 um switches and the Gm stage 11.4 mW, so the power row is listed unmet.
-     - bench power: IQ_POWER mW at tt.
+     - bench power: 44.5 mW (high range) and 48.5 mW (low range) at tt.
    * - FE9
      - A CML clock pair fed from a self-biased CMOS buffer has no tail headroom at ss, 1.08 V,
        -20 C, and a static clock offset can hold a divider latched.

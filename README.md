@@ -1,6 +1,6 @@
 # nicbuf
 
-nicbuf is one differential receive-baseband channel for a SAW-less LTE receiver on IHP SG13G2. It takes the output current of a passive mixer at a low impedance, in a regulated common-gate current buffer, and turns it into a voltage for the ADC in a Tow-Thomas biquad with a second-order Butterworth response at 13 MHz. The transimpedance is 66 dBOhm in the high range and 53 dBOhm in the low range. An integrator loop cancels the output offset, and a binary MIM bank trims the corner frequency. The supply is 1.08 to 1.32 V over -20 to 85 C.
+nicbuf is one differential receive-baseband channel for a SAW-less LTE receiver on IHP SG13G2, and nicbuf_iq its I/Q front end at 2.6 GHz. The channel takes the output current of a passive mixer at a low impedance, in a regulated common-gate current buffer, and turns it into a voltage for the ADC in a Tow-Thomas biquad with a second-order Butterworth response at 13 MHz. The transimpedance is 66 dBOhm in the high range and 53 dBOhm in the low range. An integrator loop cancels the output offset, and a binary MIM bank trims the corner frequency. The front end puts a current-reuse Gm stage, a 25 % LO generator dividing a 5.2 GHz input and a passive NMOS mixer ahead of two channels, I and Q. The supply is 1.08 to 1.32 V over -20 to 85 C. The channel is signed off at its three corners, and the front end is built and judged at the typical corner so far.
 
 ```
             +--- injection (gm and range x k in low range) <-- dcoc integrator <--+
@@ -13,7 +13,14 @@ nicbuf is one differential receive-baseband channel for a SAW-less LTE receiver 
  decoder: en, range, trim3..0 -> gate drivers -> range and trim switches
 ```
 
-The buffer's common-gate device (mcg) is regulated by a PMOS common-source stage (mfb) whose gate sits a resistor level shift above the input node, so the regulated node clears the supply when slow and cold. PMOS sources feed the common-gate drains, and a servo ties their current to the sinks' so that no bias current enters the biquad. A start-up pulse charges the level shift quickly after enable. The decoder is written in SystemVerilog and routed by the kit's stock OpenROAD flow, and gate drivers between it and the switch arrays keep its outputs within the kit's Liberty limits. A Verilog-A model with its parameters from block simulations carries the records that are too long for transistors, and the [datasheet](doc/datasheet.md) gives the pins, conditions, curves and the trim procedure.
+```
+ rfp/rfn -> Gm stage -||- mixer (25 %, 8 NMOS switches) --+--> I channel (nicbuf) --> outip/outin
+ (100 Ohm)                  ^ lo0, lo90, lo180, lo270     +--> Q channel (nicbuf) --> outqp/outqn
+ lop/lon (5.2 GHz) -> CML divide-by-2 -> converters -> NAND drivers
+ ibias -> bias splitter: 10 uA to each channel, Gm stage and LO generator references
+```
+
+The buffer's common-gate device (mcg) is regulated by a PMOS common-source stage (mfb) whose gate sits a resistor level shift above the input node, so the regulated node clears the supply when slow and cold. PMOS sources feed the common-gate drains, and a servo ties their current to the sinks' so that no bias current enters the biquad. A start-up pulse charges the level shift quickly after enable. The decoder is written in SystemVerilog and routed by the kit's stock OpenROAD flow, and gate drivers between it and the switch arrays keep its outputs within the kit's Liberty limits. A Verilog-A model with its parameters from block simulations carries the records that are too long for transistors, and the [datasheet](doc/datasheet.md) gives the pins, conditions, curves and the trim procedure. The front end is described in [doc/frontend.md](doc/frontend.md).
 
 ## Results
 
@@ -131,7 +138,7 @@ make            # the whole channel at typical: main (10 uA at 1 MHz, transient)
 make test       # the unit tests, the sizing script, the drawn cells and the whole sign-off, as CI runs them
 ```
 
-Other targets: `make layout` draws and extracts the drawn cells under build/, `make model` compiles the Verilog-A model, `make flow` runs the control logic through the OpenROAD flow and `make ctrl` then writes circuits/ctrl.sp from the routed netlist. `make crossings` runs the short benches at the crossings, `make mismatch` the offset bench over 200 mismatch draws at tt, and `make sweeps` the model's IM3 against amplitude and trimmed passband with the channel's own im3 at two amplitudes (all recorded in doc/runs, outside CI). `make datasheet` runs zt and zin at the three corners and draws the datasheet's curves, `make dr8` repeats the two-tone test with both tones 10 dB lower, and `make gmid` rebuilds the gm/ID tables and the switch on-resistance. `python3 -m nicbuf.sizing` prints every device with the reason for its size.
+Other targets: `make layout` draws and extracts the drawn cells under build/, `make model` compiles the Verilog-A model, `make flow` runs the control logic through the OpenROAD flow and `make ctrl` then writes circuits/ctrl.sp from the routed netlist. `make crossings` runs the short benches at the crossings and `make im3-crossings` the two-tone test there, `make mismatch` the offset bench over 200 mismatch draws at tt, and `make sweeps` the model's IM3 against amplitude and trimmed passband with the channel's own im3 at two amplitudes. `make iq-full` runs the whole front end on transistors with a tone 3 MHz above the LO in each range, and `make iip3-full` with the IIP3 row's two blockers (all recorded in doc/runs, outside CI). `make datasheet` runs zt and zin at the three corners and draws the datasheet's curves, `make dr8` repeats the two-tone test with both tones 10 dB lower, and `make gmid` rebuilds the gm/ID tables and the switch on-resistance. `python3 -m nicbuf.sizing` prints every device with the reason for its size.
 
 The trim routine (`python3 -m nicbuf.trim`) and the procedure around it are described in the datasheet.
 
@@ -139,13 +146,13 @@ The trim routine (`python3 -m nicbuf.trim`) and the procedure around it are desc
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one subcircuit a file, sizes with their reasons, wire loads of the blocks not drawn in circuits/wires/ |
-| benches/ | ngspice decks, the trim, stability and operating-point benches, and the drawn cells' block benches |
+| circuits/ | one subcircuit a file, the channel's and the front end's, sizes with their reasons, wire loads of the blocks not drawn in circuits/wires/ |
+| benches/ | ngspice decks, the trim, stability, operating-point and front-end command benches, the drawn cells' block benches, and long.toml for the runs outside CI |
 | rtl/ | the decoder in SystemVerilog, its self-checking testbench and its reset test |
 | flow/ | the decoder's OpenROAD flow, its constraints, and the generator of circuits/ctrl.sp |
 | model/ | the Verilog-A model and the script of its sweeps |
-| layout/ | the script that draws the core from the kit's PCells, and the one that joins extracted fingers |
-| nicbuf/ | measurements, trim routine, loop-gain margins, netlist rewiring, gm/ID look-ups and sizing |
+| layout/ | one script for each drawn cell, their shared rows and straps and the floor helper of the buffer and bias cells, from the kit's PCells; core.py draws them, merge.py joins extracted fingers |
+| nicbuf/ | measurements of the channel, the LO phases and the front end, trim routine, loop-gain margins, netlist rewiring, gm/ID look-ups and sizing |
 | gmid/ | the gm/ID deck and its tables (generated by `make gmid`) |
 | signoff/ | locked limits, the configurations and the pending list |
 | tests/ | pytest, planted faults in tests/faults |

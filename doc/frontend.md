@@ -35,7 +35,7 @@ Conversion gain is v(outip, outin) over v(rfp, rfn) at the pins, for a tone 3 MH
 | nicbuf_iq | circuits/nicbuf_iq.sp | top level: nicbuf_rf and two nicbuf | |
 | nicbuf_rf | circuits/rf.sp | Gm stage, LO generator, mixer and their bias, wiring only | |
 | nicbuf_gm | circuits/gm.sp | current-reuse transconductor, both halves, coupling capacitors into the mixer | 11.4 mW |
-| nicbuf_lo | circuits/lo.sp | CML divide-by-2, converters and the four phase drivers | LO_POWER |
+| nicbuf_lo | circuits/lo.sp | CML divide-by-2, converters and the four phase drivers | 11.1 mW |
 | nicbuf_mixer | circuits/mixer.sp | eight NMOS switches and a capacitor across each channel's inputs | none |
 | nicbuf_iqbias | circuits/iqbias.sp | cascoded mirrors of ibias for the two channels, the Gm stage and the LO generator | 0.04 mW |
 | nicbuf | circuits/nicbuf.sp | the channel, two instances | 11.4 to 13.2 mW each |
