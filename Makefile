@@ -35,17 +35,18 @@ build/model/nicbuf.osdi: model/nicbuf.va
 	mkdir -p build/model
 	openvaf model/nicbuf.va -o $@
 
-# the channel's configuration runs beside the others, whose longest bench (the front end's
-# conversion transient) would otherwise start only after it; each log is printed whole at the end
-FIRST := signoff/nicbuf.toml
+# two queues side by side: the channel and its crossings, and the front end, whose conversion
+# transient is the longest bench, with the drawn cells; each log is printed whole at the end
+FIRST := signoff/nicbuf.toml signoff/crossings.toml
 OTHERS := $(filter signoff/iq.toml,$(CONFIGS)) $(filter-out $(FIRST) signoff/iq.toml,$(CONFIGS))
 
 signoff:
 	@mkdir -p build/logs
-	@( signoff run $(FIRST) > build/logs/nicbuf.log 2>&1; echo $$? > build/logs/nicbuf.status ) & \
-	for config in $(OTHERS); do \
-	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	@for queue in "$(FIRST)" "$(OTHERS)"; do \
+	  for config in $$queue; do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	  done & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

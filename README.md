@@ -26,90 +26,115 @@ The buffer's common-gate device (mcg) is regulated by a PMOS common-source stage
 
 The current buffer (nicbuf_cb), the bias generator (nicbuf_bias) and the first OTA (nicbuf_ota1) are drawn by layout/core.py and pass the kit's DRC and LVS. Every channel figure below comes from their extracted layouts (Magic, capacitance only, with each device's fingers joined by layout/merge.py) and from the schematics of the other blocks, simulated by `signoff` in ngspice 45 with the kit's models. Corner names are those of the locked limits: tt is 1.2 V and 27 C, slow is ss at 1.08 V and -20 C with rppd and MIM at wcs, fast is ff at 1.32 V and 85 C at bcs. The model rows compare the Verilog-A model, with its parameters from block simulations at the same corner, against the transistor channel at code 8. The logic rows come from the RTL in Icarus and its co-simulation with the model, and the flow rows from the decoder routed by the stock OpenROAD flow and timed at the kit's slow and fast libraries.
 
-The tables are printed by `python3 doc/results.py` from the values of `signoff run signoff/nicbuf.toml` and `signoff run signoff/crossings.toml`, the runs that `make test` makes, here from the CI run of this landing on a clean clone (commit 042903a). Where a row is judged at several supplies and temperatures (the trimmed corners, held at 1.08 and 1.32 V and at -20 and 85 C), in both ranges, or over 30 mismatch draws, the cell gives the range of values. Mean and 3 sigma rows give mean minus and plus three sigma. A corner that a row leaves out is marked not run, and the logic and flow rows are judged once, at tt. Rows after flow_hold are the project's own.
+The tables are printed by `python3 doc/results.py` from the values of `signoff run signoff/nicbuf.toml` and `signoff run signoff/crossings.toml`, the runs that `make test` makes, here from a run of .ci/run on a clean clone of commit 6ee62d1. Where a row is judged at several supplies and temperatures (the trimmed corners, held at 1.08 and 1.32 V and at -20 and 85 C), in both ranges, or over 30 mismatch draws, the cell gives the range of values. Mean and 3 sigma rows give mean minus and plus three sigma. A corner that a row leaves out is marked not run, and the logic and flow rows are judged once, at tt. Rows after flow_hold are the project's own.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| zt_high | 65 to 67 | 66.03 | 66.78 | 65.22 | dBOhm |
-| zt_low | 52 to 54 | 52.98 | 53.79 | 52.15 | dBOhm |
-| fhp_high | at most 20 | 8.1 | 8.326 | 7.717 | kHz |
-| fhp_low | at most 20 | 8.033 | 8.3 | 7.569 | kHz |
-| f3db_high | 12.35 to 13.65 | 12.89 to 13.15 | 12.93 to 13.2 | 13.07 to 13.32 | MHz |
-| f3db_low | 12.35 to 13.65 | 12.98 to 13.26 | 12.97 to 13.27 | 12.7 to 12.95 | MHz |
-| f3db_mid_high | reported (stretch) | 12.35 to 12.61 | 10.16 to 10.4 | 15.35 to 15.63 | MHz |
-| f3db_mid_low | reported (stretch) | 12.42 to 12.7 | 10.17 to 10.44 | 15.52 to 15.79 | MHz |
-| zin | at most 50 | 35.78 | 32.79 | 39.6 | Ohm |
-| im3_high | at least 60 | 89.17 | 88.19 | 89.1 | dB |
-| im3_low | at least 60 | 93.98 | 92.19 | 94.76 | dB |
-| noise | at most 30 | 15.87 | 14.43 | 17.71 | pA/rtHz |
-| offset_high | -20 to 20, mean and 3 sigma | -2.857 to 2.819 | not run | not run | mV |
-| offset_low | -20 to 20, mean and 3 sigma | -2.865 to 2.815 | not run | not run | mV |
-| power | at most 16 | 11.41 to 13.22 | not run | not run | mW |
-| im3_high_stretch | at least 70 (stretch) | 89.17 | 88.19 | 89.1 | dB |
-| im3_low_stretch | at least 70 (stretch) | 93.98 | 92.19 | 94.76 | dB |
-| noise_stretch | at most 20 (stretch) | 15.87 | 14.43 | 17.71 | pA/rtHz |
-| main_tt | 65 to 67 | 66.03 | not run | not run | dBOhm |
-| main | 65 to 67 | 66.03 | 66.78 | 65.22 | dBOhm |
-| pm_cb | at least 45 | 51.68 | 51.44 | 52.33 | deg |
-| pm_ota1 | at least 45 | 61.88 | 59.51 | 63.34 | deg |
-| pm_ota2 | at least 45 | 51.2 | 51.46 | 51.42 | deg |
-| pm_cm1 | at least 45 | 86.64 | 87.77 | 83.21 | deg |
-| pm_cm2 | at least 45 | 64.83 | 66.52 | 63.61 | deg |
-| pm_dcoc | at least 45 | 90.35 | 90.29 | 90.43 | deg |
+| zt_high | 65 to 67 | 65.97 | 66.74 | 65.15 | dBOhm |
+| zt_low | 52 to 54 | 52.97 | 53.78 | 52.14 | dBOhm |
+| fhp_high | at most 20 | 7.969 | 8.245 | 7.582 | kHz |
+| fhp_low | at most 20 | 8.012 | 8.289 | 7.547 | kHz |
+| f3db_high | 12.35 to 13.65 | 12.53 to 12.83 | 13.16 to 13.51 | 12.74 to 13.03 | MHz |
+| f3db_low | 12.35 to 13.65 | 13.01 to 13.29 | 13.01 to 13.32 | 12.72 to 12.97 | MHz |
+| f3db_mid_high | reported (stretch) | 12.53 to 12.83 | 10.28 to 10.55 | 15.6 to 15.95 | MHz |
+| f3db_mid_low | reported (stretch) | 12.45 to 12.72 | 10.19 to 10.46 | 15.57 to 15.82 | MHz |
+| zin | at most 50 | 35.93 | 32.89 | 39.79 | Ohm |
+| im3_high | at least 60 | 88.81 | 87.83 | 88.75 | dB |
+| im3_low | at least 60 | 94.04 | 92.21 | 94.82 | dB |
+| noise | at most 30 | 15.89 | 14.44 | 17.74 | pA/rtHz |
+| offset_high | -20 to 20, mean and 3 sigma | -2.698 to 2.894 | not run | not run | mV |
+| offset_low | -20 to 20, mean and 3 sigma | -2.673 to 2.857 | not run | not run | mV |
+| power | at most 16 | 11.41 to 13.21 | not run | not run | mW |
+| im3_high_stretch | at least 70 (stretch) | 88.81 | 87.83 | 88.75 | dB |
+| im3_low_stretch | at least 70 (stretch) | 94.04 | 92.21 | 94.82 | dB |
+| noise_stretch | at most 20 (stretch) | 15.89 | 14.44 | 17.74 | pA/rtHz |
+| main_tt | 65 to 67 | 65.97 | not run | not run | dBOhm |
+| main | 65 to 67 | 65.97 | 66.74 | 65.14 | dBOhm |
+| pm_cb | at least 45 | 51.67 | 51.43 | 52.33 | deg |
+| pm_ota1 | at least 45 | 60.56 | 58.52 | 61.78 | deg |
+| pm_ota2 | at least 45 | 49.82 | 50.09 | 50.13 | deg |
+| pm_cm1 | at least 45 | 85.65 | 86.83 | 82.17 | deg |
+| pm_cm2 | at least 45 | 64.74 | 66.39 | 63.59 | deg |
+| pm_dcoc | at least 45 | 90.26 | 90.25 | 90.33 | deg |
 | pm_cmdc | at least 45 | 86.87 | 87.32 | 86.37 | deg |
-| startup | at most 200 | 4.783 to 4.812 | 5.919 to 5.92 | 4.346 | us |
-| model_zt | at most 0.5 | 0.0301 | 0.0316 | 0.026 | dB |
+| startup | at most 200 | 4.795 to 4.816 | 5.92 | 4.346 to 4.347 | us |
+| model_zt | at most 0.5 | 0.0437 | 0.0177 | 0.0569 | dB |
 | logic_bench | at most 0 | 0 | not run | not run | count |
 | logic_reset | at most 0 | 0 | not run | not run | count |
 | flow_violations | at most 0 | 0 | not run | not run | count |
 | flow_setup | at least 0 | 17.19 | not run | not run | ns |
 | flow_hold | at least 0 | 0.2338 | not run | not run | ns |
 | headroom | at least 50 | 99.47 | 59.72 | 67.7 | mV |
-| tia_current | at most 1 | 0.2283 | 0.1399 | 0.2692 | % |
-| share_ota1 | at most 0.8, each of 30 draws | 0.5743 to 0.5894 | not run | not run | ratio |
-| share_ota2 | at most 0.8, each of 30 draws | 0.6323 to 0.6793 | not run | not run | ratio |
-| offset_high_extremes | -20 to 20, each of 30 draws | not run | -2.227 to 1.703 | -2.133 to 1.717 | mV |
-| offset_low_extremes | -20 to 20, each of 30 draws | not run | -2.208 to 1.645 | -2.115 to 1.643 | mV |
-| injection_high | -33.3 to 33.3, mean and 3 sigma | -14.02 to 16.74 | -14.49 to 17.89 | -14.06 to 16.1 | % |
-| injection_low | -33.3 to 33.3, mean and 3 sigma | -8.419 to 9.328 | -8.506 to 9.96 | -9.147 to 9.475 | % |
-| pm_servo | at least 45 | 61.54 | 65.46 | 58.44 | deg |
+| tia_current | at most 1 | 0.2289 | 0.1399 | 0.27 | % |
+| share_ota1 | at most 0.8, each of 30 draws | 0.5758 to 0.5917 | not run | not run | ratio |
+| share_ota2 | at most 0.8, each of 30 draws | 0.621 to 0.677 | not run | not run | ratio |
+| offset_high_extremes | -20 to 20, each of 30 draws | not run | -2.51 to 1.923 | -2.54 to 1.808 | mV |
+| offset_low_extremes | -20 to 20, each of 30 draws | not run | -2.514 to 1.893 | -2.557 to 1.774 | mV |
+| injection_high | -33.3 to 33.3, mean and 3 sigma | -19.56 to 22.64 | -20.73 to 23.43 | -18.77 to 22.23 | % |
+| injection_low | -33.3 to 33.3, mean and 3 sigma | -15.63 to 16.65 | -15.64 to 16.56 | -16.78 to 17.83 | % |
+| pm_servo | at least 45 | 61.54 | 65.45 | 58.44 | deg |
 | ctrl_netlist | at most 0 | 0 | not run | not run | lines |
 | ctrl_decode | at most 0 | 0 | not run | not run | count |
 | flow_max_cap | at most 0 | 0 | not run | not run | count |
 | flow_max_slew | at most 0 | 0 | not run | not run | count |
-| model_zt_high | 65 to 67 | 66 | 66.75 | 65.2 | dBOhm |
+| model_zt_high | 65 to 67 | 66.01 | 66.76 | 65.2 | dBOhm |
 | model_zt_low | 52 to 54 | 52.97 | 53.77 | 52.14 | dBOhm |
-| model_fhp | at most 20 | 8.12 | 8.486 | 7.623 | kHz |
-| model_noise | at most 30 | 15.76 | 14.27 | 17.69 | pA/rtHz |
-| model_f3db | at most 1 | 0.2 | 0.404 | 0.177 | % |
+| model_fhp | at most 20 | 8.125 | 8.486 | 7.628 | kHz |
+| model_noise | at most 30 | 15.49 | 14.06 | 17.34 | pA/rtHz |
+| model_f3db | at most 1 | 0.934 | 0.946 | 0.816 | % |
+| range_settle | at most 200 | 74.89 | 90.92 | 61.46 | ns |
+| range_cm | at most 200 | 15.66 | 28.76 | 26.55 | ns |
+| range_rails | at most 50 | 0 | 0 | 11.28 | mV |
+| range_gates | at most 1.65 | 1.315 | 1.15 | 1.48 | V |
 
-Power at the fast corner, which the specification does not judge, is 14.5 mW in the high range and 16.8 mW in the low range (`signoff sim signoff/nicbuf.toml power --corner fast` on commit 042903a, extracted core).
+Power at the fast corner, which the specification does not judge, is 16.8 mW in the low range (bench power at fast, after the range-change mend, schematic with the extracted core).
 
-The trim bench sets the code in each range at 1.2 V and 27 C for each process corner and then holds it. It chose code 7 in both ranges at tt, 3 in both at slow, and 12 (high) and 13 (low) at fast. The bank's step is 6.1 % of its code-0 value, so codes 1 to 14 reach mid-code corners of 9.1 to 16.4 MHz. The untrimmed corner at mid-code spans 10.2 to 15.8 MHz over the three corners, supplies and temperatures.
+The trim bench sets the code in each range at 1.2 V and 27 C for each process corner and then holds it. It chose code 8 (high) and 7 (low) at tt, 3 in both at slow, and 13 in both at fast. The bank's step is 6.1 % of its code-0 value, so codes 1 to 14 reach mid-code corners of 9.1 to 16.4 MHz. The untrimmed corner at mid-code spans 10.2 to 16.0 MHz over the three corners, supplies and temperatures.
 
 ### Crossings
 
-The same channel at the crossings that the specification's ranges allow, from `signoff run signoff/crossings.toml`: ss at 1.32 V and -20 C (ss_high_cold), ff at 1.08 V and 85 C (ff_low_hot), tt and ss at 1.08 V and 85 C, ss with bcs passives at 1.08 V and -20 C (ss_bcs_cold), and ff with wcs passives at 1.32 V and 85 C (ff_wcs_hot). The trimmed corners carry 0.15 MHz to spare inside the 5 % window where passives and transistors lie at opposite corners. `make crossings` records every short bench there in doc/runs/crossings.txt.
+The same channel at the crossings that the specification's ranges allow, from `signoff run signoff/crossings.toml`: ss at 1.32 V and -20 C (ss_high_cold), ff at 1.08 V and 85 C (ff_low_hot), tt and ss at 1.08 V and 85 C, ss with bcs passives at 1.08 V and -20 C (ss_bcs_cold), and ff with wcs passives at 1.32 V and 85 C (ff_wcs_hot). The trimmed corners keep 0.14 MHz or more inside the window where passives and transistors lie at opposite corners, and zt_high at ss with bcs passives keeps 0.05 dB, the thinnest margin of the channel. `make crossings` records every short bench there in doc/runs/crossings.txt, and `make im3-crossings` the two-tone test in doc/runs/im3_crossings.txt (84.8 dB or more below a tone in the high range and 90.1 dB in the low range). `signoff sim` also prints the passive crossings' f3db rows at the other crossings, which the configuration does not judge there; the record shows 13.51 MHz in the high range at ss with wcs passives, 1.08 V and -20 C, which is the slow corner's own point, held there to 13.65 MHz.
 
 | Row | Limit | ss_high_cold | ff_low_hot | tt_low_hot | ss_low_hot | ss_bcs_cold | ff_wcs_hot | Unit |
 |---|---|---|---|---|---|---|---|---|
-| zt_high | 65 to 67 | 66.81 | 65.19 | 66.07 | 66.87 | 65.09 | 66.92 | dBOhm |
-| zt_low | 52 to 54 | 53.77 | 52.12 | 53.01 | 53.82 | 52.14 | 53.82 | dBOhm |
-| zin | at most 50 | 29.67 | 42.83 | 45.1 | 46.2 | 32.54 | 40.1 | Ohm |
-| noise | at most 30 | 14.52 | 17.63 | 17.11 | 16.73 | 15.28 | 16.6 | pA/rtHz |
-| startup | at most 200 | 5.162 to 5.169 | 3.768 to 3.769 | 4.591 | 5.508 to 5.51 | 4.984 | 5.186 | us |
-| f3db_high | 12.5 to 13.5 | not run | not run | not run | not run | 12.87 to 13.14 | 13.19 to 13.45 | MHz |
-| f3db_low | 12.5 to 13.5 | not run | not run | not run | not run | 12.63 to 12.95 | 13.05 to 13.29 | MHz |
-| headroom | at least 50 | 96.65 | 64.37 | 59.74 | 50.82 | 59.96 | 74.17 | mV |
-| tia_current | at most 1 | 0.2531 | 0.1463 | 0.0812 | 0.0162 | 0.124 | 0.3045 | % |
-| pm_cb | at least 45 | 50 | 53.75 | 54.3 | 54.57 | 50.69 | 53.2 | deg |
-| pm_ota1 | at least 45 | 57.88 | 63.58 | 65.61 | 66.99 | 57.4 | 64.2 | deg |
-| pm_ota2 | at least 45 | 51.49 | 51.87 | 53.11 | 54.56 | 48.68 | 54.09 | deg |
-| pm_cm1 | at least 45 | 88.3 | 83.33 | 85.27 | 86.88 | 83.2 | 88.03 | deg |
-| pm_cm2 | at least 45 | 62.17 | 66.37 | 69.04 | 71.23 | 65.1 | 65.17 | deg |
-| pm_dcoc | at least 45 | 90.18 | 90.61 | 90.61 | 90.63 | 90.32 | 90.4 | deg |
+| zt_high | 65 to 67 | 66.75 | 65.12 | 66.02 | 66.83 | 65.05 | 66.83 | dBOhm |
+| zt_low | 52 to 54 | 53.76 | 52.11 | 53 | 53.81 | 52.14 | 53.81 | dBOhm |
+| zin | at most 50 | 29.75 | 43.04 | 45.29 | 46.37 | 32.67 | 40.25 | Ohm |
+| noise | at most 30 | 14.53 | 17.66 | 17.12 | 16.74 | 15.29 | 16.63 | pA/rtHz |
+| startup | at most 200 | 5.151 to 5.169 | 3.768 | 4.59 to 4.591 | 5.507 to 5.508 | 4.984 | 5.186 | us |
+| f3db_high | 12.5 to 13.5 | not run | not run | not run | not run | 12.94 to 13.24 | 12.83 to 13.15 | MHz |
+| f3db_low | 12.5 to 13.5 | not run | not run | not run | not run | 12.64 to 12.96 | 13.1 to 13.35 | MHz |
+| headroom | at least 50 | 96.65 | 64.34 | 59.73 | 50.81 | 59.96 | 74.17 | mV |
+| tia_current | at most 1 | 0.2531 | 0.1472 | 0.0819 | 0.0167 | 0.124 | 0.3055 | % |
+| pm_cb | at least 45 | 49.99 | 53.75 | 54.29 | 54.57 | 50.68 | 53.19 | deg |
+| pm_ota1 | at least 45 | 56.95 | 62.23 | 64.33 | 65.83 | 56.01 | 63.33 | deg |
+| pm_ota2 | at least 45 | 49.87 | 50.81 | 51.96 | 53.37 | 47.47 | 52.6 | deg |
+| pm_cm1 | at least 45 | 87.29 | 82.36 | 84.32 | 85.96 | 82.24 | 87 | deg |
+| pm_cm2 | at least 45 | 61.89 | 66.32 | 68.93 | 71.15 | 65.03 | 65.16 | deg |
+| pm_dcoc | at least 45 | 90.1 | 90.52 | 90.55 | 90.58 | 90.29 | 90.28 | deg |
 | pm_cmdc | at least 45 | 87.08 | 86.59 | 87.03 | 87.4 | 86.83 | 86.93 | deg |
 | pm_servo | at least 45 | 63.35 | 61.17 | 64.96 | 68.37 | 61.69 | 62.36 | deg |
+
+### Front end
+
+The front end's rows are the project's own, in signoff/iq.toml, judged at tt while the front end is built at the typical corner. The figures come from the same run, from the schematics of the Gm stage, LO generator, mixer and bias splitter with the channel's drawn cells extracted, and each row names its source in the [datasheet](doc/datasheet.md). The whole front end on transistors is too long for CI (about 50 minutes for 500 ns with the LO running), so the conversion comes from a transient of the Gm stage, LO generator, mixer and both channels' buffers times the biquads' transimpedance from an AC run, the noise figure is an estimate from .noise with the mixer time-averaged, and IIP3 comes from the model (the Gm stage on transistors ahead of an ideal mixer and the channels' Verilog-A model). Four rows are unmet and stand in signoff/pending with their figures: the gain in both ranges is 2 dB short with the LO generator's own phases, the power includes two channels of 11.4 to 13.2 mW each, and the channels' own IM3 sets the IIP3.
+
+| Row | Limit | tt | Unit |
+|---|---|---|---|
+| gain_high | at least 29.5 | 27.52 | dB |
+| gain_low | at least 16.4 | 14.55 | dB |
+| imbalance | at most 0.2 | 0.0004 | dB |
+| phase_error | at most 1 | 0.0003 | deg |
+| nf | at most 10 | 7.208 | dB |
+| nf_stretch | at most 8 (stretch) | 7.208 | dB |
+| iip3 | at least 13 | 3.921 | dBm |
+| iip3_stretch | at least 16 (stretch) | 3.921 | dBm |
+| power | at most 30 | 44.43 to 48.41 | mW |
+| lo_startup | at most 50 | 7.805 | ns |
+| lo_duty_min | at least 24 | 24.94 | % |
+| lo_duty_max | at most 26 | 24.94 | % |
+
+The front end's design, review and open points are in [doc/frontend.md](doc/frontend.md).
 
 ### Drawn cells
 

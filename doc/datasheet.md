@@ -44,64 +44,68 @@ The logic pins are CMOS levels of the supply. With en low the bias generator and
 
 ## Results
 
-Every figure below is from the CI run of this landing on a clean clone (commit 042903a), `signoff run signoff/nicbuf.toml`, printed by `python3 doc/results.py --datasheet`. The source column says what was simulated. The channel rows come from the extracted layouts of the current buffer, the bias generator and the first OTA (Magic, capacitance only) and from the schematics of the other blocks, with estimated wire loads, in ngspice 45 with the kit's models. tt is 1.2 V and 27 C, slow is ss at 1.08 V and -20 C with rppd and MIM at wcs, and fast is ff at 1.32 V and 85 C at bcs. Where a row is judged at several supplies and temperatures, in both ranges or over 30 mismatch draws, the cell gives the range of values, and mean and 3 sigma rows give mean minus and plus three sigma. The trimmed corners (f3db_high, f3db_low) are set at 1.2 V and 27 C for each process corner and held at 1.08 and 1.32 V and at -20 and 85 C. Rows after flow_hold are the project's own.
+Every figure below is from a run of .ci/run on a clean clone of commit 6ee62d1, `signoff run signoff/nicbuf.toml`, printed by `python3 doc/results.py --datasheet`. The source column says what was simulated. The channel rows come from the extracted layouts of the current buffer, the bias generator and the first OTA (Magic, capacitance only) and from the schematics of the other blocks, with estimated wire loads, in ngspice 45 with the kit's models. tt is 1.2 V and 27 C, slow is ss at 1.08 V and -20 C with rppd and MIM at wcs, and fast is ff at 1.32 V and 85 C at bcs. Where a row is judged at several supplies and temperatures, in both ranges or over 30 mismatch draws, the cell gives the range of values, and mean and 3 sigma rows give mean minus and plus three sigma. The trimmed corners (f3db_high, f3db_low) are set at 1.2 V and 27 C for each process corner and held at 1.08 and 1.32 V and at -20 and 85 C. Rows after flow_hold are the project's own.
 
 | Row | Limit | tt | slow | fast | Unit | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| zt_high | 65 to 67 | 66.03 | 66.78 | 65.22 | dBOhm | extracted core, other blocks schematic | zt |
-| zt_low | 52 to 54 | 52.98 | 53.79 | 52.15 | dBOhm | extracted core, other blocks schematic | zt |
-| fhp_high | at most 20 | 8.1 | 8.326 | 7.717 | kHz | extracted core, other blocks schematic | zt |
-| fhp_low | at most 20 | 8.033 | 8.3 | 7.569 | kHz | extracted core, other blocks schematic | zt |
-| f3db_high | 12.35 to 13.65 | 12.89 to 13.15 | 12.93 to 13.2 | 13.07 to 13.32 | MHz | extracted core, other blocks schematic | trim |
-| f3db_low | 12.35 to 13.65 | 12.98 to 13.26 | 12.97 to 13.27 | 12.7 to 12.95 | MHz | extracted core, other blocks schematic | trim |
-| f3db_mid_high | reported (stretch) | 12.35 to 12.61 | 10.16 to 10.4 | 15.35 to 15.63 | MHz | extracted core, other blocks schematic | trim |
-| f3db_mid_low | reported (stretch) | 12.42 to 12.7 | 10.17 to 10.44 | 15.52 to 15.79 | MHz | extracted core, other blocks schematic | trim |
-| zin | at most 50 | 35.78 | 32.79 | 39.6 | Ohm | extracted core, other blocks schematic | zin |
-| im3_high | at least 60 | 89.17 | 88.19 | 89.1 | dB | extracted core, other blocks schematic | im3 |
-| im3_low | at least 60 | 93.98 | 92.19 | 94.76 | dB | extracted core, other blocks schematic | im3 |
-| noise | at most 30 | 15.87 | 14.43 | 17.71 | pA/rtHz | extracted core, other blocks schematic | noise |
-| offset_high | -20 to 20, mean and 3 sigma | -2.857 to 2.819 | not run | not run | mV | extracted core, other blocks schematic | offset |
-| offset_low | -20 to 20, mean and 3 sigma | -2.865 to 2.815 | not run | not run | mV | extracted core, other blocks schematic | offset |
-| power | at most 16 | 11.41 to 13.22 | not run | not run | mW | extracted core, other blocks schematic | power |
-| im3_high_stretch | at least 70 (stretch) | 89.17 | 88.19 | 89.1 | dB | extracted core, other blocks schematic | im3 |
-| im3_low_stretch | at least 70 (stretch) | 93.98 | 92.19 | 94.76 | dB | extracted core, other blocks schematic | im3 |
-| noise_stretch | at most 20 (stretch) | 15.87 | 14.43 | 17.71 | pA/rtHz | extracted core, other blocks schematic | noise |
-| main_tt | 65 to 67 | 66.03 | not run | not run | dBOhm | extracted core, other blocks schematic | main |
-| main | 65 to 67 | 66.03 | 66.78 | 65.22 | dBOhm | extracted core, other blocks schematic | main |
-| pm_cb | at least 45 | 51.68 | 51.44 | 52.33 | deg | extracted core, other blocks schematic | stab |
-| pm_ota1 | at least 45 | 61.88 | 59.51 | 63.34 | deg | extracted core, other blocks schematic | stab |
-| pm_ota2 | at least 45 | 51.2 | 51.46 | 51.42 | deg | extracted core, other blocks schematic | stab |
-| pm_cm1 | at least 45 | 86.64 | 87.77 | 83.21 | deg | extracted core, other blocks schematic | stab |
-| pm_cm2 | at least 45 | 64.83 | 66.52 | 63.61 | deg | extracted core, other blocks schematic | stab |
-| pm_dcoc | at least 45 | 90.35 | 90.29 | 90.43 | deg | extracted core, other blocks schematic | stab |
+| zt_high | 65 to 67 | 65.97 | 66.74 | 65.15 | dBOhm | extracted core, other blocks schematic | zt |
+| zt_low | 52 to 54 | 52.97 | 53.78 | 52.14 | dBOhm | extracted core, other blocks schematic | zt |
+| fhp_high | at most 20 | 7.969 | 8.245 | 7.582 | kHz | extracted core, other blocks schematic | zt |
+| fhp_low | at most 20 | 8.012 | 8.289 | 7.547 | kHz | extracted core, other blocks schematic | zt |
+| f3db_high | 12.35 to 13.65 | 12.53 to 12.83 | 13.16 to 13.51 | 12.74 to 13.03 | MHz | extracted core, other blocks schematic | trim |
+| f3db_low | 12.35 to 13.65 | 13.01 to 13.29 | 13.01 to 13.32 | 12.72 to 12.97 | MHz | extracted core, other blocks schematic | trim |
+| f3db_mid_high | reported (stretch) | 12.53 to 12.83 | 10.28 to 10.55 | 15.6 to 15.95 | MHz | extracted core, other blocks schematic | trim |
+| f3db_mid_low | reported (stretch) | 12.45 to 12.72 | 10.19 to 10.46 | 15.57 to 15.82 | MHz | extracted core, other blocks schematic | trim |
+| zin | at most 50 | 35.93 | 32.89 | 39.79 | Ohm | extracted core, other blocks schematic | zin |
+| im3_high | at least 60 | 88.81 | 87.83 | 88.75 | dB | extracted core, other blocks schematic | im3 |
+| im3_low | at least 60 | 94.04 | 92.21 | 94.82 | dB | extracted core, other blocks schematic | im3 |
+| noise | at most 30 | 15.89 | 14.44 | 17.74 | pA/rtHz | extracted core, other blocks schematic | noise |
+| offset_high | -20 to 20, mean and 3 sigma | -2.698 to 2.894 | not run | not run | mV | extracted core, other blocks schematic | offset |
+| offset_low | -20 to 20, mean and 3 sigma | -2.673 to 2.857 | not run | not run | mV | extracted core, other blocks schematic | offset |
+| power | at most 16 | 11.41 to 13.21 | not run | not run | mW | extracted core, other blocks schematic | power |
+| im3_high_stretch | at least 70 (stretch) | 88.81 | 87.83 | 88.75 | dB | extracted core, other blocks schematic | im3 |
+| im3_low_stretch | at least 70 (stretch) | 94.04 | 92.21 | 94.82 | dB | extracted core, other blocks schematic | im3 |
+| noise_stretch | at most 20 (stretch) | 15.89 | 14.44 | 17.74 | pA/rtHz | extracted core, other blocks schematic | noise |
+| main_tt | 65 to 67 | 65.97 | not run | not run | dBOhm | extracted core, other blocks schematic | main |
+| main | 65 to 67 | 65.97 | 66.74 | 65.14 | dBOhm | extracted core, other blocks schematic | main |
+| pm_cb | at least 45 | 51.67 | 51.43 | 52.33 | deg | extracted core, other blocks schematic | stab |
+| pm_ota1 | at least 45 | 60.56 | 58.52 | 61.78 | deg | extracted core, other blocks schematic | stab |
+| pm_ota2 | at least 45 | 49.82 | 50.09 | 50.13 | deg | extracted core, other blocks schematic | stab |
+| pm_cm1 | at least 45 | 85.65 | 86.83 | 82.17 | deg | extracted core, other blocks schematic | stab |
+| pm_cm2 | at least 45 | 64.74 | 66.39 | 63.59 | deg | extracted core, other blocks schematic | stab |
+| pm_dcoc | at least 45 | 90.26 | 90.25 | 90.33 | deg | extracted core, other blocks schematic | stab |
 | pm_cmdc | at least 45 | 86.87 | 87.32 | 86.37 | deg | extracted core, other blocks schematic | stab |
-| startup | at most 200 | 4.783 to 4.812 | 5.919 to 5.92 | 4.346 | us | extracted core, other blocks schematic | startup |
-| model_zt | at most 0.5 | 0.0301 | 0.0316 | 0.026 | dB | model, parameters from block runs | model |
+| startup | at most 200 | 4.795 to 4.816 | 5.92 | 4.346 to 4.347 | us | extracted core, other blocks schematic | startup |
+| model_zt | at most 0.5 | 0.0437 | 0.0177 | 0.0569 | dB | model, parameters from block runs | model |
 | logic_bench | at most 0 | 0 | not run | not run | count | RTL in Icarus, and the model | logic |
 | logic_reset | at most 0 | 0 | not run | not run | count | RTL in Icarus, and the model | logic |
 | flow_violations | at most 0 | 0 | not run | not run | count | routed netlist | flow |
 | flow_setup | at least 0 | 17.19 | not run | not run | ns | routed netlist | flow |
 | flow_hold | at least 0 | 0.2338 | not run | not run | ns | routed netlist | flow |
 | headroom | at least 50 | 99.47 | 59.72 | 67.7 | mV | extracted core, other blocks schematic | oppoint |
-| tia_current | at most 1 | 0.2283 | 0.1399 | 0.2692 | % | extracted core, other blocks schematic | oppoint |
-| share_ota1 | at most 0.8, each of 30 draws | 0.5743 to 0.5894 | not run | not run | ratio | extracted core, other blocks schematic | oppoint |
-| share_ota2 | at most 0.8, each of 30 draws | 0.6323 to 0.6793 | not run | not run | ratio | extracted core, other blocks schematic | oppoint |
-| offset_high_extremes | -20 to 20, each of 30 draws | not run | -2.227 to 1.703 | -2.133 to 1.717 | mV | extracted core, other blocks schematic | offset |
-| offset_low_extremes | -20 to 20, each of 30 draws | not run | -2.208 to 1.645 | -2.115 to 1.643 | mV | extracted core, other blocks schematic | offset |
-| injection_high | -33.3 to 33.3, mean and 3 sigma | -14.02 to 16.74 | -14.49 to 17.89 | -14.06 to 16.1 | % | extracted core, other blocks schematic | offset |
-| injection_low | -33.3 to 33.3, mean and 3 sigma | -8.419 to 9.328 | -8.506 to 9.96 | -9.147 to 9.475 | % | extracted core, other blocks schematic | offset |
-| pm_servo | at least 45 | 61.54 | 65.46 | 58.44 | deg | extracted core, other blocks schematic | stab |
+| tia_current | at most 1 | 0.2289 | 0.1399 | 0.27 | % | extracted core, other blocks schematic | oppoint |
+| share_ota1 | at most 0.8, each of 30 draws | 0.5758 to 0.5917 | not run | not run | ratio | extracted core, other blocks schematic | oppoint |
+| share_ota2 | at most 0.8, each of 30 draws | 0.621 to 0.677 | not run | not run | ratio | extracted core, other blocks schematic | oppoint |
+| offset_high_extremes | -20 to 20, each of 30 draws | not run | -2.51 to 1.923 | -2.54 to 1.808 | mV | extracted core, other blocks schematic | offset |
+| offset_low_extremes | -20 to 20, each of 30 draws | not run | -2.514 to 1.893 | -2.557 to 1.774 | mV | extracted core, other blocks schematic | offset |
+| injection_high | -33.3 to 33.3, mean and 3 sigma | -19.56 to 22.64 | -20.73 to 23.43 | -18.77 to 22.23 | % | extracted core, other blocks schematic | offset |
+| injection_low | -33.3 to 33.3, mean and 3 sigma | -15.63 to 16.65 | -15.64 to 16.56 | -16.78 to 17.83 | % | extracted core, other blocks schematic | offset |
+| pm_servo | at least 45 | 61.54 | 65.45 | 58.44 | deg | extracted core, other blocks schematic | stab |
 | ctrl_netlist | at most 0 | 0 | not run | not run | lines | routed netlist | flow |
 | ctrl_decode | at most 0 | 0 | not run | not run | count | routed netlist | flow |
 | flow_max_cap | at most 0 | 0 | not run | not run | count | routed netlist | flow |
 | flow_max_slew | at most 0 | 0 | not run | not run | count | routed netlist | flow |
-| model_zt_high | 65 to 67 | 66 | 66.75 | 65.2 | dBOhm | model, parameters from block runs | model |
+| model_zt_high | 65 to 67 | 66.01 | 66.76 | 65.2 | dBOhm | model, parameters from block runs | model |
 | model_zt_low | 52 to 54 | 52.97 | 53.77 | 52.14 | dBOhm | model, parameters from block runs | model |
-| model_fhp | at most 20 | 8.12 | 8.486 | 7.623 | kHz | model, parameters from block runs | model |
-| model_noise | at most 30 | 15.76 | 14.27 | 17.69 | pA/rtHz | model, parameters from block runs | model |
-| model_f3db | at most 1 | 0.2 | 0.404 | 0.177 | % | model, parameters from block runs | model |
+| model_fhp | at most 20 | 8.125 | 8.486 | 7.628 | kHz | model, parameters from block runs | model |
+| model_noise | at most 30 | 15.49 | 14.06 | 17.34 | pA/rtHz | model, parameters from block runs | model |
+| model_f3db | at most 1 | 0.934 | 0.946 | 0.816 | % | model, parameters from block runs | model |
+| range_settle | at most 200 | 74.89 | 90.92 | 61.46 | ns | extracted core, other blocks schematic | range_change |
+| range_cm | at most 200 | 15.66 | 28.76 | 26.55 | ns | extracted core, other blocks schematic | range_change |
+| range_rails | at most 50 | 0 | 0 | 11.28 | mV | extracted core, other blocks schematic | range_change |
+| range_gates | at most 1.65 | 1.315 | 1.15 | 1.48 | V | extracted core, other blocks schematic | range_change |
 
-The same channel at six crossings of the specification's ranges (slow and cold at high supply, fast and hot at low supply, and passives against transistors) is in the README, from `signoff run signoff/crossings.toml`. Power at the fast corner, which the specification does not judge, is 14.5 mW in the high range and 16.8 mW in the low range (`signoff sim signoff/nicbuf.toml power --corner fast` on commit 042903a, extracted core).
+The same channel at six crossings of the specification's ranges (slow and cold at high supply, fast and hot at low supply, and passives against transistors) is in the README, from `signoff run signoff/crossings.toml`. Power at the fast corner, which the specification does not judge, is 16.8 mW in the low range (bench power at fast, schematic with the extracted core).
 
 ## Curves
 
@@ -183,6 +187,38 @@ A switch conducts with its gate low, so a set trim bit switches in its unit. The
 | virtual clock of the control bus | 38.4 ns (26 MHz), 10 ns input and output delays |
 
 These are the flow bench's figures in the same CI run. The slow library is the kit's 1.08 V, 125 C view and the fast library its 1.32 V, -40 C view, which bound the channel's own corners.
+
+## Front end
+
+nicbuf_iq puts a current-reuse Gm stage, a passive mixer of eight 96 um NMOS switches and an LO generator that divides a 5.2 GHz input into four 25 % phases ahead of two channels, I and Q, which share range, trim and enable. Its design, budgets and open points are in [frontend.md](frontend.md), and its rows are the project's own (signoff/iq.toml), judged at tt so far.
+
+| Pin | Direction | Function |
+|---|---|---|
+| rfp, rfn | in | differential RF input, 2.6 GHz band, from 100 Ohm differential, AC-coupled inside |
+| lop, lon | in | differential LO input at 5.2 GHz, 50 Ohm a side, AC-coupled inside |
+| outip, outin, outqp, outqn | out | I and Q outputs, 1 pF a side |
+| vdd, vss | supply | 1.08 to 1.32 V |
+| ibias | in | 10 uA bias current, flowing into the pin |
+| en, range, trim3 to trim0 | in | as for the channel, shared by both channels |
+
+From the same run, `signoff run signoff/iq.toml`, at tt:
+
+| Row | Limit | tt | Unit | Source | Bench |
+|---|---|---|---|---|---|
+| gain_high | at least 29.5 | 27.52 | dB | gm stage, lo generator, mixer and buffers on transistors, biquads from an ac run | iq |
+| gain_low | at least 16.4 | 14.55 | dB | gm stage, lo generator, mixer and buffers on transistors, biquads from an ac run | iq |
+| imbalance | at most 0.2 | 0.0004 | dB | gm stage, lo generator, mixer and buffers on transistors, biquads from an ac run | iq |
+| phase_error | at most 1 | 0.0003 | deg | gm stage, lo generator, mixer and buffers on transistors, biquads from an ac run | iq |
+| nf | at most 10 | 7.208 | dB | estimate from .noise, mixer time-averaged | nf |
+| nf_stretch | at most 8 (stretch) | 7.208 | dB | estimate from .noise, mixer time-averaged | nf |
+| iip3 | at least 13 | 3.921 | dBm | model: gm stage on transistors, ideal mixer, channels' Verilog-A model | iip3 |
+| iip3_stretch | at least 16 (stretch) | 3.921 | dBm | model: gm stage on transistors, ideal mixer, channels' Verilog-A model | iip3 |
+| power | at most 30 | 44.43 to 48.41 | mW | whole front end on transistors | power |
+| lo_startup | at most 50 | 7.805 | ns | lo generator schematic into the mixer | lo |
+| lo_duty_min | at least 24 | 24.94 | % | lo generator schematic into the mixer | lo |
+| lo_duty_max | at most 26 | 24.94 | % | lo generator schematic into the mixer | lo |
+
+Conversion gain is the output over the differential voltage at the RF pins for a tone 3 MHz above the LO. Input power is that voltage's power in 100 Ohm. The noise figure is an estimate from .noise with the mixer taken as its time average, and IIP3 comes from the Gm stage on transistors ahead of an ideal mixer and the channels' Verilog-A model. The whole front end on transistors runs outside CI (make iq-full, make iip3-full), and its records are in doc/runs.
 
 ## Records
 

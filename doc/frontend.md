@@ -59,9 +59,22 @@ Conversion gain is v(outip, outin) over v(rfp, rfn) at the pins, for a tone 3 MH
 
 ## Figures at tt
 
-From `signoff run signoff/iq.toml` (schematic of the front end's blocks, the channel's buffer, bias and OTA1 extracted, other channel blocks schematic) in the CI run named in the README.
+From `signoff run signoff/iq.toml` in a run of .ci/run on a clean clone of commit 6ee62d1 (schematic of the front end's blocks, the channel's buffer, bias and OTA1 extracted, other channel blocks schematic). The gain with ideal 25 ps LO edges in place of the LO generator was 30.1 dB in a scratch block run, so the 2 dB that the gain rows miss are lost to the LO generator's slower phases, which peak at 1.16 V.
 
-FIGURES_TABLE
+| Row | Limit | tt | Unit |
+|---|---|---|---|
+| gain_high | at least 29.5 | 27.52 | dB |
+| gain_low | at least 16.4 | 14.55 | dB |
+| imbalance | at most 0.2 | 0.0004 | dB |
+| phase_error | at most 1 | 0.0003 | deg |
+| nf | at most 10 | 7.208 | dB |
+| nf_stretch | at most 8 (stretch) | 7.208 | dB |
+| iip3 | at least 13 | 3.921 | dBm |
+| iip3_stretch | at least 16 (stretch) | 3.921 | dBm |
+| power | at most 30 | 44.43 to 48.41 | mW |
+| lo_startup | at most 50 | 7.805 | ns |
+| lo_duty_min | at least 24 | 24.94 | % |
+| lo_duty_max | at most 26 | 24.94 | % |
 
 The conversion of a current-driven 25 % mixer from the RF current to the baseband current is sqrt(2)/pi = 0.45 at the fundamental, and a side sees half the differential input, so the gain is zt x 0.45 x G/2 x eta for a side transconductance G and a share eta of the Gm stage's current that reaches the mixer. The row's 29.5 dB with the channel's 2 kOhm takes G x eta of about 66 mS, which the Gm stage gives at 9.5 mA.
 
