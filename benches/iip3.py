@@ -89,11 +89,7 @@ def main():
     start = stop - 1 / SMALL
     gain = abs(frontend.phasor(time, one["vout"].real, SMALL, start, stop, average=period)) / abs(
         frontend.phasor(time, one["vrf"].real, LO + SMALL, start, stop))
-    ratio = 20 * math.log10(gain * abs(pin) / abs(product))
-    print(f"tone_dbm = {10 * math.log10(abs(pin) ** 2 / 200 / 1e-3):.3f}")
-    print(f"model_gain_db = {20 * math.log10(gain):.3f}")
-    print(f"im3_below_tone_db = {ratio:.3f}")
-    print(f"iip3_dbm = {frontend.iip3_dbm(abs(pin), ratio):.3f}")
+    frontend.print_intercept(abs(pin), gain, abs(product), "model_gain_db")
 
 
 if __name__ == "__main__":

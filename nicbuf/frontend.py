@@ -182,12 +182,16 @@ def command_full_iip3(path, small, lo, first=61.5e6, second=120e6):
     baseband = (first, second, small, second - first)
     distortion = phasor(time, output, product, start, stop, average=period, others=baseband)
     wanted = phasor(time, output, small, start, stop, average=period, others=(first, second, product, second - first))
-    gain = abs(wanted) / abs(reference)
-    ratio = 20 * math.log10(gain * abs(pin) / abs(distortion))
-    print(f"tone_dbm = {10 * math.log10(abs(pin) ** 2 / 200 / 1e-3):.3f}")
-    print(f"gain_db = {20 * math.log10(gain):.3f}")
+    print_intercept(abs(pin), abs(wanted) / abs(reference), abs(distortion))
+
+
+def print_intercept(tone_volts, gain, product_volts, gain_name="gain_db"):
+    """The figures of a two-tone test: a tone at the pins, the gain in the band, the product and the intercept."""
+    ratio = 20 * math.log10(gain * tone_volts / product_volts)
+    print(f"tone_dbm = {10 * math.log10(tone_volts ** 2 / 200 / 1e-3):.3f}")
+    print(f"{gain_name} = {20 * math.log10(gain):.3f}")
     print(f"im3_below_tone_db = {ratio:.3f}")
-    print(f"iip3_dbm = {iip3_dbm(abs(pin), ratio):.3f}")
+    print(f"iip3_dbm = {iip3_dbm(tone_volts, ratio):.3f}")
 
 
 def main(argv=None):
