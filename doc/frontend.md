@@ -96,7 +96,7 @@ signoff/iq.toml holds the front end's own rows, with the three corners of the ch
 
 The noise figure counts the 100 Ohm source's noise in both sidebands of the LO's fundamental as the reference, and the rest of the source's folded noise, the Gm stage's and the channel's as added noise. For white noise a 25 % mixer folds half of the RF power into baseband, against 2 x 0.45^2 for the two sidebands of the fundamental. The switches' own noise is not counted.
 
-`make iq-full` runs the whole front end on transistors (benches/long.toml, bench iq_full) with the tone 3 MHz above the LO in each range, and `make iip3-full` with the two blockers and a small tone at 4.5 MHz for the gain. Both record their output in doc/runs.
+`make iq-full` runs the whole front end on transistors (benches/long.toml, bench iq_full) with the tone 3 MHz above the LO in each range, and `make iip3-full` with the two blockers and a small tone at 4.5 MHz for the gain. Both record their output in doc/runs. The record of `make iq-full` on commit 6ee62d1 (doc/runs/iq_full_tt.txt, about 105 minutes a range while other runs shared the machine) gives 27.54 dB in the high range and 14.57 dB in the low range at the channels' outputs, within 0.02 dB of the iq bench, with an imbalance of 0.004 dB and a phase error of 0.05 degrees. `make iip3-full` has not yet finished a run.
 
 ## Open points
 
