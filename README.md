@@ -134,7 +134,7 @@ The front end's rows are the project's own, in signoff/iq.toml, judged at tt whi
 | lo_duty_min | at least 24 | 24.94 | % |
 | lo_duty_max | at most 26 | 24.94 | % |
 
-The front end's design, review and open points are in [doc/frontend.md](doc/frontend.md).
+The whole front end on transistors, run once outside CI by `make iq-full` (doc/runs/iq_full_tt.txt), gives 27.54 dB in the high range and 14.57 dB in the low range at the channels' outputs, within 0.02 dB of the iq bench. `make iip3-full` has not yet finished a run. The front end's design, review and open points are in [doc/frontend.md](doc/frontend.md).
 
 ### Drawn cells
 
