@@ -10,7 +10,6 @@ sys.path.insert(0, str(ROOT))
 from nicbuf import frontend, measure, model  # noqa: E402
 from nicbuf.spice import run as simulate  # noqa: E402
 
-OSDI = ROOT / "build" / "model" / "nicbuf.osdi"
 LO = 2.6e9
 FIRST, SECOND = 61.5e6, 120e6
 PRODUCT = 2 * FIRST - SECOND
@@ -46,7 +45,7 @@ def tones_deck(header, netlist, card, tones, amplitude):
         f"bdown inn inp i = {2 * frontend.MIXER_GAIN:.9f} * (i(vsensep) - i(vsensen)) / 2 * cos({2 * math.pi * LO:.9e} * time)",
     ]
     stop = SETTLE + WINDOW
-    control = [f"pre_osdi {OSDI}", "save v(outp) v(outn) v(rfp) v(rfn)",
+    control = [f"pre_osdi {model.OSDI}", "save v(outp) v(outn) v(rfp) v(rfn)",
                f"tran 15p {stop:.6e} {SETTLE - 20e-9:.6e} 15p", "let vout = v(outp) - v(outn)",
                "let vrf = v(rfp) - v(rfn)", "wrdata tones.dat vout vrf"]
     return model.deck("nicbuf_gm into the channel model, two tones", header, netlist, elements, control)
@@ -56,8 +55,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = f".include {os.environ['SIGNOFF_NETLIST']}"
-    if not OSDI.exists():
-        sys.exit(f"error: {OSDI} is missing; make model builds it from model/nicbuf.va")
+    osdi = model.compiled()
 
     # the model's parameters from the block decks at this corner, as the model bench takes them
     with ThreadPoolExecutor(max_workers=4) as pool:

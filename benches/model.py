@@ -8,7 +8,6 @@ sys.path.insert(0, str(ROOT))
 from nicbuf import measure, model  # noqa: E402
 from nicbuf.spice import run  # noqa: E402
 
-OSDI = ROOT / "build" / "model" / "nicbuf.osdi"
 
 
 def side_by_side(figure, unit, behaviour, transistors):
@@ -22,8 +21,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = f".include {os.environ['SIGNOFF_NETLIST']}"
-    if not OSDI.exists():
-        sys.exit(f"error: {OSDI} is missing; make model builds it from model/nicbuf.va")
+    osdi = model.compiled()
 
     # the two-tone runs take two thirds of the bench and bear on no row, so only --im3 makes them
     tones = "--im3" in sys.argv[1:]
@@ -39,7 +37,7 @@ def main():
 
     # transistors and model
     run(folder, "channel", model.channel_deck(header, netlist))
-    run(folder, "model", model.model_deck(header, netlist, OSDI, card, tones=tones))
+    run(folder, "model", model.model_deck(header, netlist, osdi, card, tones=tones))
     transistors = model.figures(folder, "channel")
     behaviour = model.figures(folder, "model")
 
@@ -50,7 +48,7 @@ def main():
     card.write_text(model.card(parameters))
     for key in ("gg1", "cg1", "gg2", "cg2", "gg1_low", "cg1_low", "gg2_low", "cg2_low"):
         print(f"note: {key} at the model's corner = {parameters[key]:.6g}")
-    run(folder, "model", model.model_deck(header, netlist, OSDI, card, tones=tones))
+    run(folder, "model", model.model_deck(header, netlist, osdi, card, tones=tones))
     behaviour = model.figures(folder, "model")
 
     error, where = model.worst_difference(behaviour.zt_db, transistors.zt_db)

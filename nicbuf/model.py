@@ -14,6 +14,7 @@ import numpy as np
 from nicbuf import measure
 
 ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "nicbuf.osdi"
 RANGES = (("high", 1), ("low", 0))
 BITS = (1, 2, 4, 8)
 MID_CODE = 8
@@ -248,6 +249,13 @@ def sweep_deck(header, netlist, span=100e-6):
 
 
 # the channel on transistors and the model in its place
+
+def compiled():
+    """The compiled model, which a bench needs before its first run."""
+    if not OSDI.exists():
+        raise ModelError(f"{OSDI} is missing; make model builds it from model/nicbuf.va")
+    return OSDI
+
 
 def block_decks(header, netlist, tones=True):
     """(name, deck) of every block run that the model's parameters come from."""
