@@ -20,13 +20,13 @@ nicbuf is one differential receive-baseband channel for a SAW-less LTE receiver 
  ibias -> bias splitter: 10 uA to each channel, Gm stage and LO generator references
 ```
 
-The buffer's common-gate device (mcg) is regulated by a PMOS common-source stage (mfb) whose gate sits a resistor level shift above the input node, so the regulated node clears the supply when slow and cold. PMOS sources feed the common-gate drains, and a servo ties their current to the sinks' so that no bias current enters the biquad. A start-up pulse charges the level shift quickly after enable. The decoder is written in SystemVerilog and routed by the kit's stock OpenROAD flow, and gate drivers between it and the switch arrays keep its outputs within the kit's Liberty limits. A Verilog-A model with its parameters from block simulations carries the records that are too long for transistors, and the [datasheet](doc/datasheet.md) gives the pins, conditions, curves and the trim procedure. The front end is described in [doc/frontend.md](doc/frontend.md).
+The buffer's common-gate device (mcg) is regulated by a PMOS common-source stage (mfb) whose gate sits a resistor level shift above the input node, so the regulated node clears the supply when slow and cold. PMOS sources feed the common-gate drains, and a servo ties their current to the sinks' so that no bias current enters the biquad. A start-up pulse charges the level shift quickly after enable. The pulse fires only when en rises after the supply is up. With en tied to vdd the level shift settles far more slowly, so en should be raised after the supply. The decoder is written in SystemVerilog and routed by the kit's stock OpenROAD flow, and gate drivers between it and the switch arrays keep its outputs within the kit's Liberty limits. A Verilog-A model with its parameters from block simulations carries the records that are too long for transistors, and the [datasheet](doc/datasheet.md) gives the pins, conditions, curves and the trim procedure. The front end is described in [doc/frontend.md](doc/frontend.md).
 
 ## Results
 
 The current buffer (nicbuf_cb), the bias generator (nicbuf_bias) and the first OTA (nicbuf_ota1) are drawn by layout/core.py and pass the kit's DRC and LVS. Every channel figure below comes from their extracted layouts (Magic, capacitance only, with each device's fingers joined by layout/merge.py) and from the schematics of the other blocks, simulated by `signoff` in ngspice 45 with the kit's models. Corner names are those of the locked limits: tt is 1.2 V and 27 C, slow is ss at 1.08 V and -20 C with rppd and MIM at wcs, fast is ff at 1.32 V and 85 C at bcs. The model rows compare the Verilog-A model, with its parameters from block simulations at the same corner, against the transistor channel at code 8. The logic rows come from the RTL in Icarus and its co-simulation with the model, and the flow rows from the decoder routed by the stock OpenROAD flow and timed at the kit's slow and fast libraries.
 
-The tables are printed by `python3 doc/results.py` from the values of `signoff run signoff/nicbuf.toml` and `signoff run signoff/crossings.toml`, the runs that `make test` makes, here from a run of .ci/run on a clean clone of commit 6ee62d1. Where a row is judged at several supplies and temperatures (the trimmed corners, held at 1.08 and 1.32 V and at -20 and 85 C), in both ranges, or over 30 mismatch draws, the cell gives the range of values. Mean and 3 sigma rows give mean minus and plus three sigma. A corner that a row leaves out is marked not run, and the logic and flow rows are judged once, at tt. Rows after flow_hold are the project's own.
+The tables are printed by `python3 doc/results.py` from the values of `signoff run signoff/nicbuf.toml` and `signoff run signoff/crossings.toml`, the runs that `make test` makes, here from a run of .ci/run on a clean clone of commit 6ee62d1. Where a row is judged at several supplies and temperatures (the trimmed corners, held at 1.08 and 1.32 V and at -20 and 85 C), in both ranges, or over 30 mismatch draws, the cell gives the range of values. Mean and 3 sigma rows give mean minus and plus three sigma. A corner that a row leaves out is marked not run, and the logic and flow rows are judged once, at tt. startup is timed from en rising after the supply is up. Rows after flow_hold are the project's own.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ The tables are printed by `python3 doc/results.py` from the values of `signoff r
 | range_rails | at most 50 | 0 | 0 | 11.28 | mV |
 | range_gates | at most 1.65 | 1.315 | 1.15 | 1.48 | V |
 
-Power at the fast corner, which the specification does not judge, is 16.8 mW in the low range (bench power at fast, after the range-change mend, schematic with the extracted core).
+noise is the high range's; the low range is noisier. Power at the fast corner, which the specification does not judge, is 16.8 mW in the low range (bench power at fast, after the range-change mend, schematic with the extracted core).
 
 The trim bench sets the code in each range at 1.2 V and 27 C for each process corner and then holds it. It chose code 8 (high) and 7 (low) at tt, 3 in both at slow, and 13 in both at fast. The bank's step is 6.1 % of its code-0 value, so codes 1 to 14 reach mid-code corners of 9.1 to 16.4 MHz. The untrimmed corner at mid-code spans 10.2 to 16.0 MHz over the three corners, supplies and temperatures.
 

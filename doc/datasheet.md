@@ -23,7 +23,7 @@ Each side of the buffer is a common-gate NMOS whose source is held by a PMOS com
 | outp, outn | out | differential output to the ADC, common mode at vdd/2 |
 | vdd, vss | supply | 1.08 to 1.32 V |
 | ibias | in | 10 uA bias current, flowing into the pin |
-| en | in | 1 turns the channel on, 0 powers it down |
+| en | in | 1 turns the channel on (raise it after the supply for the stated start-up time), 0 powers it down |
 | range | in | 1 selects the high range (66 dBOhm), 0 the low range (53 dBOhm) |
 | trim3 to trim0 | in | corner-trim code, binary, trim3 is the MSB, 8 is mid-code |
 
@@ -44,7 +44,7 @@ The logic pins are CMOS levels of the supply. With en low the bias generator and
 
 ## Results
 
-Every figure below is from a run of .ci/run on a clean clone of commit 6ee62d1, `signoff run signoff/nicbuf.toml`, printed by `python3 doc/results.py --datasheet`. The source column says what was simulated. The channel rows come from the extracted layouts of the current buffer, the bias generator and the first OTA (Magic, capacitance only) and from the schematics of the other blocks, with estimated wire loads, in ngspice 45 with the kit's models. tt is 1.2 V and 27 C, slow is ss at 1.08 V and -20 C with rppd and MIM at wcs, and fast is ff at 1.32 V and 85 C at bcs. Where a row is judged at several supplies and temperatures, in both ranges or over 30 mismatch draws, the cell gives the range of values, and mean and 3 sigma rows give mean minus and plus three sigma. The trimmed corners (f3db_high, f3db_low) are set at 1.2 V and 27 C for each process corner and held at 1.08 and 1.32 V and at -20 and 85 C. Rows after flow_hold are the project's own.
+Every figure below is from a run of .ci/run on a clean clone of commit 6ee62d1, `signoff run signoff/nicbuf.toml`, printed by `python3 doc/results.py --datasheet`. The source column says what was simulated. The channel rows come from the extracted layouts of the current buffer, the bias generator and the first OTA (Magic, capacitance only) and from the schematics of the other blocks, with estimated wire loads, in ngspice 45 with the kit's models. tt is 1.2 V and 27 C, slow is ss at 1.08 V and -20 C with rppd and MIM at wcs, and fast is ff at 1.32 V and 85 C at bcs. Where a row is judged at several supplies and temperatures, in both ranges or over 30 mismatch draws, the cell gives the range of values, and mean and 3 sigma rows give mean minus and plus three sigma. The trimmed corners (f3db_high, f3db_low) are set at 1.2 V and 27 C for each process corner and held at 1.08 and 1.32 V and at -20 and 85 C. startup is timed from en rising after the supply is up. Rows after flow_hold are the project's own.
 
 | Row | Limit | tt | slow | fast | Unit | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -104,6 +104,8 @@ Every figure below is from a run of .ci/run on a clean clone of commit 6ee62d1, 
 | range_cm | at most 200 | 15.66 | 28.76 | 26.55 | ns | extracted core, other blocks schematic | range_change |
 | range_rails | at most 50 | 0 | 0 | 11.28 | mV | extracted core, other blocks schematic | range_change |
 | range_gates | at most 1.65 | 1.315 | 1.15 | 1.48 | V | extracted core, other blocks schematic | range_change |
+
+noise is the high range's; the low range is noisier.
 
 The same channel at six crossings of the specification's ranges (slow and cold at high supply, fast and hot at low supply, and passives against transistors) is in the README, from `signoff run signoff/crossings.toml`. Power at the fast corner, which the specification does not judge, is 16.8 mW in the low range (bench power at fast, schematic with the extracted core).
 
@@ -195,9 +197,9 @@ nicbuf_iq puts a current-reuse Gm stage, a passive mixer of eight 96 um NMOS swi
 | Pin | Direction | Function |
 |---|---|---|
 | rfp, rfn | in | differential RF input, 2.6 GHz band, from 100 Ohm differential, AC-coupled inside |
-| lop, lon | in | differential LO input at 5.2 GHz, 50 Ohm a side, AC-coupled inside |
+| lop, lon | in | differential LO input at 5.2 GHz, 0.3 V peak a side from 50 Ohm (the level of the lo bench), AC-coupled inside. The phases' duty depends on this level, and a weaker drive fails. |
 | outip, outin, outqp, outqn | out | I and Q outputs, 1 pF a side |
-| vdd, vss | supply | 1.08 to 1.32 V |
+| vdd, vss | supply | 1.08 to 1.32 V for the channels. The LO generator fails at 1.08 V (see the open points in [frontend.md](frontend.md)). |
 | ibias | in | 10 uA bias current, flowing into the pin |
 | en, range, trim3 to trim0 | in | as for the channel, shared by both channels |
 

@@ -18,10 +18,10 @@ nicbuf_iq is the I/Q downconverter around two nicbuf channels for LTE at 2.6 GHz
 | Pin | Direction | Function |
 |---|---|---|
 | rfp, rfn | in | differential RF input, 2.6 GHz band, from a 100 Ohm differential source (a 50 Ohm port behind its balun), AC-coupled inside |
-| lop, lon | in | differential LO input at twice the carrier (5.2 GHz), 50 Ohm a side, AC-coupled inside |
+| lop, lon | in | differential LO input at 5.2 GHz, 0.3 V peak a side from 50 Ohm (the level of the lo bench), AC-coupled inside. The phases' duty depends on this level, and a weaker drive fails. |
 | outip, outin | out | I channel output to its ADC, 1 pF a side |
 | outqp, outqn | out | Q channel output to its ADC, 1 pF a side |
-| vdd, vss | supply | 1.08 to 1.32 V |
+| vdd, vss | supply | 1.08 to 1.32 V for the channels. The LO generator fails at 1.08 V (see the open points). |
 | ibias | in | 10 uA bias current, flowing into the pin |
 | en | in | 1 turns the front end on |
 | range, trim3 to trim0 | in | shared by both channels, as in the channel |
@@ -101,7 +101,7 @@ The noise figure counts the 100 Ohm source's noise in both sidebands of the LO's
 ## Open points
 
 - The buffer's loop margin with the mixer as its source is not shown. The channel's stability bench with 1.3, 2.3 and 4.3 pF across its inputs in place of the Norton source's 0.3 pF gives pm_cb of 42.2, 36.8 and 31.0 degrees at tt (scratch copies of the bench), against 51.7 degrees with 0.3 pF. Through an on switch the channel also sees the Gm stage's output and the coupling capacitor.
-- The LO generator does not work at ss, 1.08 V, -20 C, because the converters' gain at 2.6 GHz is about 1 there.
+- The LO generator makes no phase at 1.08 V, at tt as well as at ss, because the converters' gain at 2.6 GHz falls with the supply. At tt a little above 1.08 V its duty is below the 24 % row. It has been shown to work only at tt, 1.2 V, and at the fast corner, 1.32 V and 85 C, where bench lo gave 24.86 %.
 - During start-up a phase can stay high for about 5 ns before the divider toggles, so a mixer switch conducts then.
 - I/Q phase error follows the 5.2 GHz input's duty, since I and Q toggle on opposite input edges (FE7). No mismatch run of the front end has been made.
 - Slow and fast corners of every row, the RF node's swing under the blocker at ss (FE5) and the switches' on-resistance at ss (FE3) are not run.
